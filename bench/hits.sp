@@ -1,0 +1,55 @@
+ISLET hits: 1616 e and 300 e hits with the threshold at 1000 e
+* ------------------------------------------------------------------------------
+* hits.sp : main function at a 1000 e threshold
+* ------------------------------------------------------------------------------
+
+.param ileak=10n qhit=0 thit=60n dvth=0.03 vref_offset=-0.02 code=8
+.param ikrum=10n itdac=24n dsh=0 injon=0 tinj=1 vcal=0.2
+.include channel.spice
+.options method=gear reltol=1e-4
+.save v(hit) v(avdd) v(agnd) v(xdut.out) v(vref)
+
+.control
+set num_threads=1
+set trial_step = "0.5n 460n 0 1n"
+set edge_from = 50n
+set edge_to = 460n
+
+* baseline
+tran 0.5n 55n 0 1n
+let outv = v(xdut.out) - v(vref)
+let base = outv[length(outv)-1]
+set base_v = "$&base"
+destroy $curplot
+
+* threshold to 1000 e, upward from the baseline; the low end keeps 4 mV
+* so that the hysteresis cannot leave hit high at the operating point
+alterparam qhit = 1000
+let lo = $base_v + 4e-3
+let hi = $base_v + 41e-3
+set bis_lo = "$&lo"
+set bis_hi = "$&hi"
+set bis_param = dvth
+set bis_steps = 8
+.include lib/bisect.ctl
+
+if $bis_ok = 1
+  let threshold = 1000*$bis_value
+  echo "threshold_mv = $&threshold"
+  alterparam dvth = $bis_value
+  set trial_param = qhit
+  set trial_value = 1616
+  .include lib/trial.ctl
+  if $trial_valid = 1
+    echo "fires_high = $edge_count"
+  end
+  set trial_value = 300
+  .include lib/trial.ctl
+  if $trial_valid = 1
+    echo "fires_low = $edge_count"
+  end
+else
+  echo "no threshold: the window does not bracket the 1000 e trip point"
+end
+.endc
+.end
