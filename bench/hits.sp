@@ -5,6 +5,7 @@ ISLET hits: 1616 e and 300 e hits with the threshold at 1000 e
 
 .param ileak=10n qhit=0 thit=60n dvth=0.03 vref_offset=-0.02 code=8
 .param ikrum=10n itdac=24n dsh=0 injon=0 tinj=1 vcal=0.2
+.param ripple=0 tripple=1 sensor_ac=0
 .include channel.spice
 .options method=gear reltol=1e-4
 .save v(hit) v(avdd) v(agnd) v(xdut.out) v(vref)

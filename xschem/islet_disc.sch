@@ -14,7 +14,8 @@ T {Mirror load, 2 um2 each for matching} 260 -380 0 0 0.2 0.2 {}
 T {Hysteresis steering. While hit is high
 the current leaves dp, which lowers
 the return level} 760 -70 0 0 0.2 0.2 {}
-T {Hysteresis current, one unit} 370 240 0 0 0.2 0.2 {}
+T {Hysteresis current, half a unit
+(double L), about 50 nA for 300 e} 370 240 0 0 0.2 0.2 {}
 T {Gain stage at the load current density,
 so it trips when the pair is balanced} 1130 -380 0 0 0.2 0.2 {}
 T {Gain stage sink, 0.4 uA as four units} 1100 240 0 0 0.2 0.2 {}
@@ -149,7 +150,7 @@ C {lab_pin.sym} 580 0 0 1 {name=p24 sig_type=std_logic lab=hs}
 C {lab_pin.sym} 520 -50 0 0 {name=p25 sig_type=std_logic lab=hitb}
 C {lab_pin.sym} 640 -50 0 1 {name=p26 sig_type=std_logic lab=agnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 430 150 0 0 {name=H0
-l=2u
+l=4u
 w=0.5u
 ng=1
 m=1

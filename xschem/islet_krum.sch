@@ -8,14 +8,14 @@ E {}
 T {------------------------------------------------------------
 islet_krum.sch  Krummenacher feedback with leakage compensation
 ------------------------------------------------------------} -400 -1040 0 0 0.4 0.4 {}
-T {bias diode, two 5 nA units
-for IK = 10 nA} -40 70 0 0 0.2 0.2 {}
+T {bias diode, two 5 nA units for IK = 10 nA
+20 um2 each so the tail ratio matches} -40 70 0 0 0.2 0.2 {}
 T {cascode bias diode to avdd
 weak inversion, Vsg near 0.5 V} 600 -650 0 0 0.2 0.2 {}
 T {5 nA into the cascode
 bias diode} 600 70 0 0 0.2 0.2 {}
-T {diode of the IK/2 source
-fed by the replica tail} 920 -650 0 0 0.2 0.2 {}
+T {diode of the IK/2 source, fed by the
+replica tail, 20 um2 for matching} 920 -650 0 0 0.2 0.2 {}
 T {IK/2 source gate
 decoupled to avdd} 920 -410 0 0 0.2 0.2 {}
 T {replica pair device, holds trep
@@ -104,8 +104,8 @@ C {ipin.sym} -360 -560 0 0 {name=p4 lab=ikrum}
 C {iopin.sym} -360 -520 0 0 {name=p5 lab=avdd}
 C {iopin.sym} -360 -480 0 0 {name=p6 lab=agnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=K0a
-l=10u
-w=0.5u
+l=20u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -116,8 +116,8 @@ C {lab_pin.sym} 20 50 0 1 {name=l2 sig_type=std_logic lab=agnd}
 C {lab_pin.sym} -40 0 0 0 {name=l3 sig_type=std_logic lab=ikrum}
 C {lab_pin.sym} 120 0 0 1 {name=l4 sig_type=std_logic lab=agnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=K0b
-l=10u
-w=0.5u
+l=20u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -140,8 +140,8 @@ C {lab_pin.sym} 660 -670 0 1 {name=l10 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 600 -720 0 0 {name=l11 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 760 -720 0 1 {name=l12 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=K3
-l=10u
-w=0.5u
+l=20u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -152,8 +152,8 @@ C {lab_pin.sym} 660 50 0 1 {name=l14 sig_type=std_logic lab=agnd}
 C {lab_pin.sym} 600 0 0 0 {name=l15 sig_type=std_logic lab=ikrum}
 C {lab_pin.sym} 760 0 0 1 {name=l16 sig_type=std_logic lab=agnd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 -720 0 0 {name=P0
-l=10u
-w=0.5u
+l=20u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -184,8 +184,8 @@ C {lab_pin.sym} 980 -190 0 1 {name=l24 sig_type=std_logic lab=trep}
 C {lab_pin.sym} 920 -240 0 0 {name=l25 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 1080 -240 0 1 {name=l26 sig_type=std_logic lab=agnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=K2
-l=10u
-w=0.5u
+l=20u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -220,8 +220,8 @@ C {lab_pin.sym} 1620 -190 0 1 {name=l36 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1560 -240 0 0 {name=l37 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1720 -240 0 1 {name=l38 sig_type=std_logic lab=agnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=K1a
-l=10u
-w=0.5u
+l=20u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -232,8 +232,8 @@ C {lab_pin.sym} 1300 50 0 1 {name=l40 sig_type=std_logic lab=agnd}
 C {lab_pin.sym} 1240 0 0 0 {name=l41 sig_type=std_logic lab=ikrum}
 C {lab_pin.sym} 1400 0 0 1 {name=l42 sig_type=std_logic lab=agnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=K1b
-l=10u
-w=0.5u
+l=20u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -244,8 +244,8 @@ C {lab_pin.sym} 1620 50 0 1 {name=l44 sig_type=std_logic lab=agnd}
 C {lab_pin.sym} 1560 0 0 0 {name=l45 sig_type=std_logic lab=ikrum}
 C {lab_pin.sym} 1720 0 0 1 {name=l46 sig_type=std_logic lab=agnd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -720 0 0 {name=P1
-l=10u
-w=0.5u
+l=20u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
