@@ -49,6 +49,18 @@ if $bis_ok = 1
   if $trial_valid = 1
     echo "fires_low = $edge_count"
   end
+
+  * return level: the output, in electrons above the baseline, at which the
+  * 1616 e hit releases hit; it holds the hysteresis and the comparator delay
+  alterparam qhit = 1616
+  reset
+  tran 0.5n 460n 0 1n
+  let half = (v(avdd) + v(agnd))/2
+  let over = v(hit) - half
+  meas tran t_fall when over=0 fall=1
+  meas tran at_fall find v(xdut.out) at=t_fall
+  let return_e = 1000*(at_fall - v(vref)[0] - $base_v)/($bis_value - $base_v)
+  print return_e
 else
   echo "no threshold: the window does not bracket the 1000 e trip point"
 end

@@ -5,12 +5,7 @@ ISLET loop: phase margin of the preamplifier loop, Krummenacher headroom
 * The loop is opened between the amplifier output and its feedback side,
 * which carries Cf and the fast and slow Krummenacher paths. Two copies of the
 * open channel take the voltage and the current injection in one ac run.
-* Loop gain T = (Tv Ti - 1)/(Tv + Ti + 2), with Tv = -v(drive)/v(load) from
-* the series source and Ti = -(1 + i)/i from the shunt one. The margin is
-* taken at the last unity crossing. The slow path makes the loop a double
-* integrator below its zero, so the lag nears 180 deg at a loop gain of
-* thousands; a lag of 180 deg anywhere above unity gain sets the margin to
-* 180 deg less that lag instead. worst_lag_deg reports the deepest lag.
+* The probe arithmetic and the margin are in lib/loopgain.ctl.
 
 .param ileak=10n qhit=0 thit=60n dvth=0.03 vref_offset=-0.02 code=8
 .param ikrum=10n itdac=24n dsh=0 injon=0 tinj=1 vcal=0.2
@@ -50,20 +45,9 @@ alterparam dsh = 0
 reset
 
 ac dec 40 1 10g
-let tv = -v(vdrive)/v(vload)
-let ti = -(1 + i(vinji))/i(vinji)
-let loop_gain = (tv*ti - 1)/(tv + ti + 2)
-let loop_mag = mag(loop_gain)
-let lag = -180/pi*cph(loop_gain)
-let above = loop_mag >= 1
-let worst_lag_deg = vecmax(lag*above)
-meas ac f_unity when loop_mag=1 fall=last
-meas ac lag_unity find lag at=f_unity
-let phase_margin_deg = 180 - lag_unity
-if worst_lag_deg >= 180
-  let phase_margin_deg = 180 - worst_lag_deg
-end
-let dc_gain = loop_mag[0]
-print phase_margin_deg worst_lag_deg dc_gain
+.include lib/loopgain.ctl
+echo "phase_margin_deg = $loop_margin"
+echo "worst_lag_deg = $loop_worst_lag"
+echo "dc_loop_gain = $loop_dc"
 .endc
 .end

@@ -16,18 +16,19 @@ ISLET noise: equivalent noise charge from .noise
 
 .control
 set num_threads=1
-tran 0.2n 460n 0 0.5n
-let swing = v(xdut.out) - v(vref)
-meas tran base find swing at=55n
-meas tran top max swing from=60n to=460n
-let volts_per_e = (top - base)/1616
-set per_e = "$&volts_per_e"
-
-save all
-noise v(xdut.out) i.xsensor.ihit dec 20 1 10g
-setplot noise2
-let enc_e = onoise_total/$per_e
-let noise_uv = 1e6*onoise_total
-print noise_uv enc_e
+set enc_tran = "0.2n 460n 0 0.5n"
+set enc_out = xdut.out
+set enc_ref = vref
+set enc_base = 55n
+set enc_from = 60n
+set enc_to = 460n
+set enc_charge = 1616
+set enc_noise = "i.xsensor.ihit dec 20 1 10g"
+.include lib/enc.ctl
+if $enc_ok = 1
+  echo "enc_e = $enc_value"
+  let noise_uv = 1e6*$enc_rms_v
+  print noise_uv
+end
 .endc
 .end

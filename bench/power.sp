@@ -73,19 +73,13 @@ set op_out_v = "$&op_out"
 alterparam ramp_on = 1
 reset
 tran 10n 60u 0 20n uic
-let dev = abs(v(xdut.out) - v(vref) - $op_out_v)
+let settle_dev = v(xdut.out) - v(vref) - $op_out_v
+set settle_band = 1e-3
+.include lib/settle.ctl
+let settle_us = 1e6*($settle_last - 1u)
 let n = length(time)
-let k = 0
-let last_out = 0
-while k < n
-  if dev[k] > 1e-3
-    let last_out = time[k]
-  end
-  let k = k + 1
-end
-let settle_us = 1e6*(last_out - 1u)
 print settle_us
-if last_out < 50u
+if $settle_last < 50u
   meas tran iavdd avg i(vavdd) from=55u to=60u
   meas tran vrail avg v(avdd) from=55u to=60u
   let bias_in = v(biassum)[n-1]

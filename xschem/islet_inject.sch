@@ -13,9 +13,9 @@ T {Transmission gate to
 vcal_hi while inj is low} 310 140 0 0 0.2 0.2 {}
 T {Transmission gate to
 vcal_lo while inj is high} 610 140 0 0 0.2 0.2 {}
-T {Cinj 2.7 fF with its edge term, top plate
+T {Cinj 2.34 fF with its edge term, top plate
 on the input, bottom plate switched;
-1000 e needs a 60 mV step} 930 20 0 0 0.2 0.2 {}
+1000 e needs a 68.5 mV step} 930 20 0 0 0.2 0.2 {}
 N 20 -250 20 -230 {lab=avdd}
 N 20 -170 20 -150 {lab=injb}
 N -40 -200 -20 -200 {lab=inj}

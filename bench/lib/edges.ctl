@@ -3,14 +3,15 @@
 * ------------------------------------------------------------------------------
 * Reads the variables edge_from and edge_to (s) and the vectors v(hit),
 * v(avdd) and v(agnd) of the current plot. Sets edge_count, and edge_valid
-* to 0 when hit is already high at the
-* start of the window or the window holds no point, since no count is then true.
+* to 0 when hit is already high at the start of the window, the window holds
+* under two points or the plot has no v(hit), since no count is then true.
 * Thresholds at 30 and 70 % of the local rails keep a slow edge from counting
 * twice, and follow ripple on AVDD.
 
+let edge_v = 0
 let edge_v = (v(hit) - v(agnd))/(v(avdd) - v(agnd))
 let edge_t = time
-let edge_n = length(edge_t)
+let edge_n = length(edge_v)
 let edge_i = 0
 let edge_c = 0
 let edge_s = -1

@@ -1,0 +1,28 @@
+ISLET test: bisection over a window that does not bracket
+* ------------------------------------------------------------------------------
+* bisect_no_bracket.sp : a window that does not hold the trip point
+* ------------------------------------------------------------------------------
+* The comparator fires above 700, but the window is 800 to 1900, so both
+* ends fire. Expected: bis_ok = 0 and no bis_value.
+
+.param qhit=0
+vavdd avdd 0 1.2
+vagnd agnd 0 0
+bhit  hit 0 v = ((time > 50n) && (time < 90n) && (qhit > 700)) ? 1.2 : 0
+rhit  hit 0 1meg
+
+.control
+set trial_step = "1n 200n"
+set edge_from = 20n
+set edge_to = 200n
+set bis_param = qhit
+set bis_lo = 800
+set bis_hi = 1900
+set bis_steps = 8
+.include ../../bench/lib/bisect.ctl
+echo "bis_ok = $bis_ok"
+if $bis_ok = 1
+  echo "bis_value = $bis_value"
+end
+.endc
+.end
