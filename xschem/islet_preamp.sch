@@ -10,8 +10,8 @@ islet_preamp.sch  cascoded charge preamplifier, 5 fF feedback
 ------------------------------------------------------------} -400 -960 0 0 0.4 0.4 {}
 T {load reference diode
 0.8 uA from the bench} -40 -570 0 0 0.2 0.2 {}
-T {MOS resistor, a few Mohm
-with CP, reference pole near 200 kHz} 280 -570 0 0 0.2 0.2 {}
+T {MOS resistor, about 8 Mohm
+with CP, reference pole near 100 kHz} 280 -570 0 0 0.2 0.2 {}
 T {0.2 pF load gate decoupling to avdd
 never to agnd, so ripple leaves
 the load current alone} 280 -250 0 0 0.2 0.2 {}

@@ -1,0 +1,160 @@
+..
+   ===========================================================================
+   design_review.rst : review findings and the tests that cover them
+   ===========================================================================
+
+ISLET design review
+===================
+
+1. Findings of the plan review
+------------------------------
+
+The plan was reviewed before design work by reviewers who had no part in it.
+The table below keeps each finding with its failing case, its severity, the
+fix and the test or run that covers it. "Later" names the part that will
+bring the cover where it does not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A classic Krummenacher splits its pair 15:5 nA at 10 nA of leakage, so
+       the baseline rises about 1900 e and one VTH cannot serve 0 and 10 nA.
+     - high
+     - Integrating Krummenacher: the output-gated device works against an
+       IK/2 source and its drain is the slow node that drives the source
+       device.
+     - Rows hit_high, hit_low, gain and peaking at 0 and 10 nA; pulse bench
+       baseline_mv at both; own row leak_shift (supply.leak_shift_e, at most
+       60 e).
+   * - R2
+     - The Krummenacher share of the supply shift is 58 to 67 e at
+       gm/gds = 200.
+     - high
+     - The kit's lv NMOS reaches a gm/gds of only 60 to 90 in weak inversion
+       at any length, so the rule of 1000 could not be met. The IK/2 source
+       is instead copied from a replica tail held at the real tail's drain
+       voltage by a VREF-gated replica device, and the source device has a
+       PMOS cascode on a gate referenced to AVDD (see Design failures).
+     - Row supply_shift at 0 and 10 nA at every corner, printed as a
+       magnitude.
+   * - R3
+     - No fixed VREF keeps the tail and the VREF-gated device saturated at
+       every corner.
+     - high
+     - VREF from a replica of one input finger at its current density. The
+       offset is -20 mV, not +0.2 V, since the pair device's Vgs at 5 nA is
+       only 0.05 to 0.3 V on this kit.
+     - Loop bench vds_tail_v and vds_ref_v, own rows krum_tail_vds and
+       krum_ref_vds (at least 0.1 V, worst of nominal and moved rails).
+   * - R4
+     - Matched gates on the output put 75 fF there, and the gain falls to
+       82 mV/fC.
+     - high
+     - Output load under 40 fF: Krummenacher pair gates of 1.8 um2 and
+       discriminator pair gates of 3 um2; IK = 10 nA. The trim absorbs the
+       larger raw spread.
+     - Row gain at every corner and both leakages.
+   * - R5
+     - A CR-RC noise formula left out the load; the real total is 155 to
+       170 e at slow_hot.
+     - medium
+     - ENC from .noise over the two-pole shape; the load gate is filtered by
+       a MOS resistor and 0.2 pF to AVDD (pole at 97 kHz, tt).
+     - Row enc at every corner; stretch row enc_1na printed.
+   * - R6
+     - The trim logic on a free-running clock draws about 36 uW.
+     - medium
+     - Clock gating with sg13g2_lgcp_1 outside a search.
+     - Later: the power bench adds the synthesised logic when the trim logic
+       lands. Today the power row counts AVDD and every bias current.
+   * - R7
+     - A linear model misses the leakage-dependent tau_f and the pair's
+       chord; model_gain fails at 10 nA.
+     - medium
+     - Model with the pair as a tanh, parameters from block simulations.
+     - Later: the model bench (row model_gain, pending).
+   * - R8
+     - The raw spread was 205 to 220 e, and a 935 e DAC range clips one
+       pixel in forty.
+     - medium
+     - DAC range set from the measured raw spread: 298 e rms raw, 126 e LSB,
+       1890 e range (6.3 sigma).
+     - Rows dispersion, dispersion_50 and dispersion_raw from the 30-sample
+       trim run.
+   * - R9
+     - A bisection returns its end and a failed meas voids a run.
+     - medium
+     - Both ends tried first, no figure when they do not bracket, edges
+       counted in the control block, zero printed as 0.
+     - tests/run_tests.py: known answers, a window that does not bracket, a
+       stuck output and missing inputs for edges, bisect, loopgain, settle
+       and enc.
+   * - R10
+     - From a supply ramp the input takes 5 to 9 us to settle, so a short
+       transient reads low power.
+     - medium
+     - 60 us from the ramp, power read over its last 5 us, and only once the
+       output has stayed within 1 mV of the operating point.
+     - Power bench settle_us (35 us at tt) and its settle check, with
+       tests/cases/settle_two_bumps.sp.
+   * - R11
+     - 64 injections every 400 ns hold the baseline 230 e low.
+     - medium
+     - Injection period of 1 us and the slow loop in the model.
+     - Later: the model bench sar_failures, and one recorded run of a
+       64-injection train on transistors.
+
+2. Cases of the second review
+-----------------------------
+
+A second reading of the plan raised three cases. Each held for the plan and
+is kept as a row of the project's own configuration; S2 and S3 were shown on
+the channel, S1 by its analysis alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Without hysteresis, noise and ripple make a falling 1616 e hit cross
+       the threshold again, and a silent transient cannot show it.
+     - high
+     - islet_disc steers about 50 nA between its load nodes with the output,
+       so the trip level falls once hit is high. A 1616 e hit releases at
+       about 550 e (hits bench return_e, tt), which holds the hysteresis and
+       the comparator delay.
+     - Own row noisy_hit: a 1616 e hit under 30 mV of ripple with a seeded
+       input current noise sized from .noise fires exactly once, at every
+       corner and both leakages. That is one seeded hit for each of ten
+       runs, which cannot show a rate near 1 %, and the channel was never
+       simulated without hysteresis, so the case is taken from its analysis
+       and not from a run; no longer train has been run.
+   * - S2
+     - A Cinj drawn at half size would trim every pixel toward 500 e, and no
+       row sees it.
+     - high
+     - The inject bench measures the charge that islet_inject delivers into
+       a held input for a nominal 1000 e.
+     - Own row inject_charge (850 to 1150 e) at every corner. The model's
+       use of that charge, and mismatch samples of it, come with the model.
+   * - S3
+     - With 0.1 V on the tail at fast_hot, raising AGND by 35 mV moves the
+       pair offset by about 350 e, and a signed shift passes a bare maximum.
+     - high
+     - Replica tail for the IK/2 source, VREF offset chosen for the stack,
+       and shift_e printed as a magnitude.
+     - Own rows krum_tail_vds_fast_hot (at least 0.20 V) and
+       krum_ref_vds_fast_hot (at least 0.15 V) before the rails move; row
+       supply_shift.

@@ -1,0 +1,110 @@
+..
+   ===========================================================================
+   failures.rst : design failures met on the way, with cause and fix
+   ===========================================================================
+
+ISLET design failures
+=====================
+
+Each entry gives what was seen, its cause and the fix. Figures are from
+ngspice runs on the schematic at the corner named.
+
+1. Discriminator tail without a bias
+------------------------------------
+
+The first channel kept hit high at the operating point. The tail gate of the
+discriminator pair was drawn on a net of its own instead of the bias diode,
+so the tail carried 30 nA in place of 2.5 uA. The gate was joined to idisc.
+
+2. Input cascode bias too low
+-----------------------------
+
+With a 0.3 um by 4 um cascode bias diode the cascode gate sat at 0.29 V, the
+input device was driven into triode and the loop settled with the input at
+AVDD. The diode was made 0.15 um by 16 um, which gives about 0.42 V at tt and
+tracks the input device over the corners.
+
+3. VREF at the replica plus 0.2 V
+---------------------------------
+
+On this kit the lv NMOS carries 5 nA at a Vgs of only 0.05 V (fast_hot) to
+0.3 V (slow_cold), far below the 0.36 to 0.5 V of the input device. With VREF
+0.2 V above the input, the VREF-gated device would sit with a negative
+drain-source voltage. The offset was set to -20 mV, which gives the tail
+0.23 V and the VREF-gated device 0.155 V at fast_hot before the rails move,
+and at least 0.17 and 0.155 V with them moved (loop bench, every corner).
+
+4. gm/gds of 1000 is out of reach on single devices
+---------------------------------------------------
+
+In weak inversion the lv NMOS shows gds/Id of 0.4 to 1 per volt at any length
+from 2 to 40 um, so gm/gds stays between 30 and 90. The tail, the IK/2 source
+and its mirror therefore could not reach the rule of 1000 that the supply
+budget assumed. A first cut with a plain IK/2 mirror moved the baseline by
+0.76 mV (about 36 e) for the 35 mV rail shift, and its mirror alone gave 30 %
+more than IK/2. The IK/2 source is now copied from a replica tail whose drain
+is held at the real tail's voltage by a replica device gated by VREF, so an
+AGND step changes both tails alike. The supply shift is 12 to 34 e over the
+corners (supply bench).
+
+5. PMOS load ratio
+------------------
+
+A 1:10 load mirror of a 0.25 um reference against a 2 um load gave 6.6:1,
+which left the input device at 5.3 uA. The load is now ten fingers of the
+0.5 um reference, and the input device carries 8.06 uA at tt.
+
+6. Output load and open-loop gain
+---------------------------------
+
+Krummenacher pair gates of 0.3 um by 20 um put 24 fF on the output. They
+were cut to 0.15 um by 12 um (8 fF). The open-loop gain stays near 150, not
+300, because the short input device has a gm/gds near 8 and the cascode's
+output resistance is limited by its 0.2 to 0.3 V of drain-source voltage
+under an output pinned near the input's own level. The charge sensitivity
+is still 133 to 150 mV/fC over the corners (pulse bench).
+
+7. Hysteresis twice the target
+------------------------------
+
+A hysteresis current equal to the stage-2 unit (0.1 uA) gave about 520 e of
+hysteresis, so a trim code below 4 left the comparator bistable at its
+operating point. The hysteresis device now has twice the length, for about
+50 nA.
+
+8. Trim search with a pixel that idles high
+-------------------------------------------
+
+At low codes some mismatch samples have their threshold inside the
+hysteresis above the baseline, so hit is high before any injection. The
+first search counted such a trial as no hit and dropped the bit, which left
+four pixels at code 0. A pixel whose hit is already high now counts as
+firing, as it would to a counter.
+
+9. Injected charge from a held source
+-------------------------------------
+
+Integrating the current of the 0.45 V source that held the injector output
+gave 697 to 1019 e over the corners, and 879 e at tt with a finer time step.
+The bench now holds the node with an ideal charge amplifier of 10 fF feedback
+and reads the step of its output, which gives 908, 1000 and 1092 e at
+fast_cold, tt and slow_cold, as the cap_cmim corners predict. The typical
+Cinj is 2.34 fF, and 1000 e need a 68.5 mV step.
+
+10. Loop probe driven by the sensor
+-----------------------------------
+
+The first loop run gave node voltages of 10^7 V. The sensor's hit source
+carries an ac magnitude of 1 for .noise, which excited both copies of the
+opened loop. The ac magnitude is now the parameter sensor_ac, 0 outside the
+noise and ripple benches.
+
+11. Conditional lag of the integrating loop
+-------------------------------------------
+
+Below the slow path's zero the loop is a double integrator, so its lag
+reaches 164 to 170 deg between 1 and 100 kHz while the loop gain is in the
+thousands (loop bench worst_lag_deg, tt). It never reaches 180 deg, and the
+margin at the crossover (14 MHz at tt) is 101 to 114 deg over the corners. A large
+hit that collapses the Krummenacher gm could still ring; no bench drives the
+loop that hard yet.
