@@ -31,8 +31,8 @@ bring the cover where it does not exist yet.
        IK/2 source and its drain is the slow node that drives the source
        device.
      - Rows hit_high, hit_low, gain and peaking at 0 and 10 nA; pulse bench
-       baseline_mv at both; own row leak_shift (supply.leak_shift_e, at most
-       60 e).
+       baseline_mv at both; the project's goal on leak_shift
+       (supply.leak_shift_e, at most 60 e).
    * - R2
      - The Krummenacher share of the supply shift is 58 to 67 e at
        gm/gds = 200.
@@ -51,8 +51,9 @@ bring the cover where it does not exist yet.
      - VREF from a replica of one input finger at its current density. The
        offset is -20 mV, not +0.2 V, since the pair device's Vgs at 5 nA is
        only 0.05 to 0.3 V on this kit.
-     - Loop bench vds_tail_v and vds_ref_v, own rows krum_tail_vds and
-       krum_ref_vds (at least 0.1 V, worst of nominal and moved rails).
+     - Loop bench vds_tail_v and vds_ref_v, the project's goals on
+       krum_tail_vds and krum_ref_vds (at least 0.1 V, worst of nominal and
+       moved rails).
    * - R4
      - Matched gates on the output put 75 fF there, and the gain falls to
        82 mV/fC.

@@ -50,8 +50,8 @@ both, with the bench and corner that gave it.
 | False hits under 30 mV ripple at 40 MHz | 0 | 0 | ripple, every corner |
 | Phase margin of the preamplifier loop | at least 60 deg | 101.4 deg | loop, slow_cold |
 
-The project adds rows of its own, with limits that are not the
-specification's.
+The project adds rows and goals of its own, with limits that are not the
+specification's. The first three are goals on the worst figure of their row.
 
 | Own row | Limit | Worst | Bench, corner |
 |---|---|---|---|
