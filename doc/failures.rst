@@ -6,20 +6,22 @@
 ISLET design failures
 =====================
 
-Each entry gives what was seen, its cause and the fix. Figures are from
-ngspice runs on the schematic at the corner named.
+Each entry gives what was seen, its cause and the fix. Figures of a first cut
+come from ngspice runs of the first hand-written netlists at tt, before the
+schematics were drawn. All others come from the benches of signoff/islet.toml
+on the schematic netlists, at the corner named.
 
 1. Discriminator tail without a bias
 ------------------------------------
 
-The first channel kept hit high at the operating point. The tail gate of the
+In the first cut the channel kept hit high at the operating point. The tail gate of the
 discriminator pair was drawn on a net of its own instead of the bias diode,
 so the tail carried 30 nA in place of 2.5 uA. The gate was joined to idisc.
 
 2. Input cascode bias too low
 -----------------------------
 
-With a 0.3 um by 4 um cascode bias diode the cascode gate sat at 0.29 V, the
+In the first cut, with a 0.3 um by 4 um cascode bias diode, the cascode gate sat at 0.29 V, the
 input device was driven into triode and the loop settled with the input at
 AVDD. The diode was made 0.15 um by 16 um, which gives about 0.42 V at tt and
 tracks the input device over the corners.
@@ -40,7 +42,7 @@ and at least 0.17 and 0.155 V with them moved (loop bench, every corner).
 In weak inversion the lv NMOS shows gds/Id of 0.4 to 1 per volt at any length
 from 2 to 40 um, so gm/gds stays between 30 and 90. The tail, the IK/2 source
 and its mirror therefore could not reach the rule of 1000 that the supply
-budget assumed. A first cut with a plain IK/2 mirror moved the baseline by
+budget assumed. A first cut with a plain IK/2 mirror (tt) moved the baseline by
 0.76 mV (about 36 e) for the 35 mV rail shift, and its mirror alone gave 30 %
 more than IK/2. The IK/2 source is now copied from a replica tail whose drain
 is held at the real tail's voltage by a replica device gated by VREF, so an
@@ -50,14 +52,15 @@ corners (supply bench).
 5. PMOS load ratio
 ------------------
 
-A 1:10 load mirror of a 0.25 um reference against a 2 um load gave 6.6:1,
+In the first cut a 1:10 load mirror of a 0.25 um reference against a 2 um load gave 6.6:1,
 which left the input device at 5.3 uA. The load is now ten fingers of the
 0.5 um reference, and the input device carries 8.06 uA at tt.
 
 6. Output load and open-loop gain
 ---------------------------------
 
-Krummenacher pair gates of 0.3 um by 20 um put 24 fF on the output. They
+In the first cut, Krummenacher pair gates of 0.3 um by 20 um put 24 fF on
+the output (tt). They
 were cut to 0.15 um by 12 um (8 fF). The open-loop gain stays near 150, not
 300, because the short input device has a gm/gds near 8 and the cascode's
 output resistance is limited by its 0.2 to 0.3 V of drain-source voltage
@@ -68,7 +71,7 @@ is still 133 to 150 mV/fC over the corners (pulse bench).
 ------------------------------
 
 A hysteresis current equal to the stage-2 unit (0.1 uA) gave about 520 e of
-hysteresis, so a trim code below 4 left the comparator bistable at its
+hysteresis (twice the 126 e DAC step per 48 nA, from a code scan at tt), so a trim code below 4 left the comparator bistable at its
 operating point. The hysteresis device now has twice the length, for about
 50 nA.
 
@@ -108,3 +111,12 @@ thousands (loop bench worst_lag_deg, tt). It never reaches 180 deg, and the
 margin at the crossover (14 MHz at tt) is 101 to 114 deg over the corners. A large
 hit that collapses the Krummenacher gm could still ring; no bench drives the
 loop that hard yet.
+
+12. ENC at 1 nA above the stretch limit
+---------------------------------------
+
+At 1 nA the ENC is 120 to 145 e over the corners against the 90 e of the
+stretch row (noise bench). Halving IK to 5 nA, the bias change that the
+budget named for it, raised the ENC at tt from 130 to 134 e, so at 1 nA the
+shot noise is not what limits the channel. The noise has not been broken
+down by device yet. The row stays printed as missed.
