@@ -63,8 +63,10 @@ specification's. The first three are goals on the worst figure of their row.
 | Noisy 1616 e hit under ripple | exactly 1 | 1 | ripple, every corner |
 | Injected charge for 1000 e | 850 to 1150 e | 908 to 1092 e | inject, fast_cold and slow_hot |
 
-The real-number model, the trim logic and its flow are not written yet, and
-the core is not drawn, so their rows stand open in signoff/pending, which CI
+Until the trim logic exists, the trim bench finds each sample's code by a
+successive approximation in its deck, with one fixed VREF and VTH for every
+sample. The real-number model, the trim logic and its flow are not written
+yet, and the core is not drawn, so their rows stand open in signoff/pending, which CI
 prints. Design failures met so far are in doc/failures.rst, and the review
 findings with the tests that cover them in doc/design_review.rst.
 
