@@ -8,7 +8,7 @@ LEAVES   := islet_preamp islet_krum islet_discpair islet_disc islet_tdac islet_i
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all netlist demo test unit signoff clean
+.PHONY: all netlist demo test unit signoff train clean
 
 all: netlist
 
@@ -33,6 +33,10 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 
 demo: netlist
 	signoff sim signoff/islet.toml hits --corner tt
+
+# 64 injections on transistors at tt, outside CI (about a minute)
+train: netlist
+	signoff sim signoff/islet.toml train --corner tt
 
 unit:
 	$(PYTHON) tests/run_tests.py

@@ -109,8 +109,11 @@ bring the cover where it does not exist yet.
      - 64 injections every 400 ns hold the baseline 230 e low.
      - medium
      - Injection period of 1 us and the slow loop in the model.
-     - Later: the model bench sar_failures, and one recorded run of a
-       64-injection train on transistors.
+     - ``make train`` (bench train, tt, schematic, outside CI): 64
+       injections of 1000 e at 1 us with a 500 ns strobe. The plate's return
+       injects the opposite charge, so the baseline before the last injection
+       lies 0.34 mV above that before the first, and all 64 fire. Later: the
+       model bench sar_failures with the slow loop in the model.
 
 2. Cases of the second review
 -----------------------------
