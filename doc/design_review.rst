@@ -144,7 +144,7 @@ the channel, S1 by its analysis alone.
        corner and both leakages. That is one seeded hit for each of ten
        runs, which cannot show a rate near 1 %, and the channel was never
        simulated without hysteresis, so the case is taken from its analysis
-       and not from a run; no longer train has been run.
+       and not from a run; no longer series of noisy hits has been run.
    * - S2
      - A Cinj drawn at half size would trim every pixel toward 500 e, and no
        row sees it.
