@@ -61,19 +61,18 @@ if $bis_ok = 1
   end
   destroy $curplot
 
-  * input noise density from .noise, with and without the calibrator
+  * input noise density from .noise, with and without the calibrator; each
+  * noise run leaves its integrated plot current
   alterparam ripple = 0
   reset
   save all
   noise v(xdut.out) i.xsensor.ihit dec 20 1 10g
-  setplot noise2
   let own = onoise_total^2
   set own_v2 = "$&own"
   alterparam kcal = 1
   reset
   save all
   noise v(xdut.out) i.xsensor.ihit dec 20 1 10g
-  setplot noise4
   let density = 1.658e-23*$own_v2/(onoise_total^2 - $own_v2)
   let sigma = sqrt(density/(2*1n))
   set sigma_v = "$&sigma"

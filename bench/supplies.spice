@@ -1,10 +1,10 @@
 * ------------------------------------------------------------------------------
 * supplies.spice : pixel rails, digital pins and the hit load
 * ------------------------------------------------------------------------------
-* AVDD and AGND move apart from bench ground by dsh (V) each. From tripple
-* a square of ripple (V peak to peak) at 40 MHz with 1 ns edges rides on AVDD. Digital pins
-* swing to dvdd through 1 kohm with 1 ns edges. The
-* trim code is the parameter code, 0 to 15; inj rises at tinj when injon is 1.
+* AVDD and AGND move apart from bench ground by dsh (V) each. From tripple a
+* square of ripple (V peak to peak) at 40 MHz with 1 ns edges rides on AVDD.
+* Digital pins swing to dvdd through 1 kohm with 1 ns edges. The trim code is
+* the parameter code, 0 to 15; inj rises at tinj when injon is 1.
 
 vavdd   avddq 0  {vdd - dsh}
 vripple avdd  avddq pulse({-ripple/2} {ripple/2} {tripple} 1n 1n 11.5n 25n)

@@ -4,7 +4,8 @@ ISLET train: 64 injections of 1000 e at 1 us on transistors
 * ------------------------------------------------------------------------------
 * inj rises every 1 us and falls 500 ns later, so each 1000 e injection is
 * followed by the opposite charge when the plate returns. The baseline is
-* read just before each injection, and hit edges are counted with the
+* read just before the first and the last injection, and hit edges are
+* counted with the
 * threshold set for 1000 e as in the hits bench at tt (12.7 mV above VREF).
 
 .param ileak=10n qhit=0 thit=1 dvth=0.0127 vref_offset=-0.02 code=8

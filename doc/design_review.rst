@@ -37,7 +37,7 @@ bring the cover where it does not exist yet.
      - The Krummenacher share of the supply shift is 58 to 67 e at
        gm/gds = 200.
      - high
-     - The kit's lv NMOS reaches a gm/gds of only 60 to 90 in weak inversion
+     - The kit's lv NMOS reaches a gm/gds of only 30 to 90 in weak inversion
        at any length, so the rule of 1000 could not be met. The IK/2 source
        is instead copied from a replica tail held at the real tail's drain
        voltage by a VREF-gated replica device, and the source device has a
@@ -58,8 +58,10 @@ bring the cover where it does not exist yet.
      - Matched gates on the output put 75 fF there, and the gain falls to
        82 mV/fC.
      - high
-     - Output load under 40 fF: Krummenacher pair gates of 1.8 um2 and
-       discriminator pair gates of 3 um2; IK = 10 nA. The trim absorbs the
+     - Small gates on the output: Krummenacher pair gates of 1.8 um2 and
+       discriminator pair gates of 3 um2 (8 and 10 fF of gate capacitance in
+       an op of the first cut at tt; the whole output load was not
+       measured); IK = 10 nA. The trim absorbs the
        larger raw spread.
      - Row gain at every corner and both leakages.
    * - R5
@@ -67,7 +69,8 @@ bring the cover where it does not exist yet.
        170 e at slow_hot.
      - medium
      - ENC from .noise over the two-pole shape; the load gate is filtered by
-       a MOS resistor and 0.2 pF to AVDD (pole at 97 kHz, tt).
+       a MOS resistor and 0.2 pF to AVDD (pole at 97 kHz in an ac run of islet_preamp alone at tt, outside
+       the benches).
      - Row enc at every corner; stretch row enc_1na printed.
    * - R6
      - The trim logic on a free-running clock draws about 36 uW.
@@ -85,8 +88,9 @@ bring the cover where it does not exist yet.
      - The raw spread was 205 to 220 e, and a 935 e DAC range clips one
        pixel in forty.
      - medium
-     - DAC range set from the measured raw spread: 298 e rms raw, 126 e LSB,
-       1890 e range (6.3 sigma).
+     - DAC range set from the measured raw spread: 298 e rms raw (trim
+       bench), and a step of 126 e, 1890 e over 15 steps (6.3 sigma), from a
+       threshold scan over the codes at tt with a deck since removed.
      - Rows dispersion, dispersion_50 and dispersion_raw from the 30-sample
        trim run.
    * - R9

@@ -61,8 +61,8 @@ which left the input device at 5.3 uA. The load is now ten fingers of the
 
 In the first cut, Krummenacher pair gates of 0.3 um by 20 um put 24 fF on
 the output (tt). They
-were cut to 0.15 um by 12 um (8 fF). The open-loop gain stays near 150, not
-300, because the short input device has a gm/gds near 8 and the cascode's
+were cut to 0.15 um by 12 um (8 fF). The open-loop gain, estimated from the
+devices' gm and gds in an op at tt, stays near 150, not 300, because the short input device has a gm/gds near 8 and the cascode's
 output resistance is limited by its 0.2 to 0.3 V of drain-source voltage
 under an output pinned near the input's own level. The charge sensitivity
 is still 133 to 150 mV/fC over the corners (pulse bench).

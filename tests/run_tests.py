@@ -32,6 +32,7 @@ EXPECT = {
                             ("equal", "without_bump", 34.54e-6, 0.1e-6)],
     "enc_ktc":             [("equal", "enc_ok", 1, 0), ("equal", "enc_value", 401.8, 4.0)],
     "enc_no_charge":       [("error",), ("equal", "enc_ok", 0, 0), ("absent", "enc_value")],
+    "worst_of_two":        [("equal", "first_order", 0.2, 1e-9), ("equal", "second_order", 0.2, 1e-9)],
 }
 
 

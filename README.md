@@ -103,7 +103,7 @@ writes to build/xschem/. The levels above them are hand-written SPICE.
 | netlist/islet_channel.spice | the whole channel with wire loads |
 | bench/ | sensor model, bias and VREF generator, decks, routines in bench/lib |
 | signoff/ | configuration, locked limits and the pending list |
-| tests/ | known-answer cases for bench/lib |
+| tests/ | known-answer cases for bench/lib and the worst-of-two form of loop.sp |
 
 The kit's MOS subcircuits compute junction areas and perimeters from w and ng,
 since the schematics give none, and estimated wire loads are in the two SPICE
