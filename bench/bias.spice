@@ -29,7 +29,7 @@ ctdac   itdac  0  0.5p
 * bench ground, shifted by vref_offset; VTH sits dvth above VREF
 .subckt islet_vref vref vth
 irep    0  rep  4u
-xrep    rep rep 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+xrep    rep rep 0 0 sg13_lv_nmos w=1.2u l=0.13u ng=1
 voff    vraw rep {vref_offset}
 rref    vraw vref 1k
 cref    vref 0 1p

@@ -11,9 +11,9 @@ islet_discpair.sch  discriminator input pair with tail bias
 T {bias diode
 0.25 uA from the bench} -40 70 0 0 0.2 0.2 {}
 T {tail 2.5 uA, 1:10 to DD
-five 1 um fingers, DD at half width} 440 70 0 0 0.2 0.2 {}
-T {input pair, 3 um2 each
-about 10 fF on the output} 280 -170 0 0 0.2 0.2 {}
+five 2 um fingers} 440 70 0 0 0.2 0.2 {}
+T {input pair, 12 um2 each for matching
+wide, so the tail keeps its vds} 280 -170 0 0 0.2 0.2 {}
 N 20 -50 20 -30 {lab=idisc}
 N 20 30 20 50 {lab=agnd}
 N -40 0 -20 0 {lab=idisc}
@@ -38,7 +38,7 @@ C {ipin.sym} -360 -320 0 0 {name=p5 lab=idisc}
 C {iopin.sym} -360 -280 0 0 {name=p6 lab=agnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=DD
 l=2u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -50,7 +50,7 @@ C {lab_pin.sym} -40 0 0 0 {name=l3 sig_type=std_logic lab=idisc}
 C {lab_pin.sym} 120 0 0 1 {name=l4 sig_type=std_logic lab=agnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=DT
 l=2u
-w=5u
+w=10u
 ng=5
 m=1
 model=sg13_lv_nmos
@@ -62,8 +62,8 @@ C {lab_pin.sym} 440 0 0 0 {name=l7 sig_type=std_logic lab=idisc}
 C {lab_pin.sym} 600 0 0 1 {name=l8 sig_type=std_logic lab=agnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 -240 0 0 {name=D1
 l=1u
-w=3u
-ng=1
+w=12u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -74,8 +74,8 @@ C {lab_pin.sym} 280 -240 0 0 {name=l11 sig_type=std_logic lab=out}
 C {lab_pin.sym} 440 -240 0 1 {name=l12 sig_type=std_logic lab=agnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 -240 0 0 {name=D2
 l=1u
-w=3u
-ng=1
+w=12u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

@@ -9,13 +9,13 @@ T {------------------------------------------------------------
 islet_krum.sch  Krummenacher feedback with leakage compensation
 ------------------------------------------------------------} -400 -1040 0 0 0.4 0.4 {}
 T {bias diode, two 5 nA units for IK = 10 nA
-20 um2 each so the tail ratio matches} -40 70 0 0 0.2 0.2 {}
+40 um2 units for the tail ratio} -40 70 0 0 0.2 0.2 {}
 T {cascode bias diode to avdd
-weak inversion, Vsg near 0.5 V} 600 -650 0 0 0.2 0.2 {}
+80 um long, so PS keeps its vds} 600 -650 0 0 0.2 0.2 {}
 T {5 nA into the cascode
 bias diode} 600 70 0 0 0.2 0.2 {}
 T {diode of the IK/2 source, fed by the
-replica tail, 20 um2 for matching} 920 -650 0 0 0.2 0.2 {}
+replica tail, 40 um2 for matching} 920 -650 0 0 0.2 0.2 {}
 T {IK/2 source gate
 decoupled to avdd} 920 -410 0 0 0.2 0.2 {}
 T {replica pair device, holds trep
@@ -23,15 +23,15 @@ at the tail voltage, so an agnd
 step moves both tails alike} 920 -170 0 0 0.2 0.2 {}
 T {replica tail, one unit (IK/2)} 920 70 0 0 0.2 0.2 {}
 T {vref-gated pair device
-sinks IK/2 from the input} 1240 -170 0 0 0.2 0.2 {}
-T {output-gated pair device
-drain is the slow node, 1.8 um2
-keeps the output load small} 1560 -170 0 0 0.2 0.2 {}
+sinks IK/2 from the input
+two 0.15 um fingers, 4.8 um2} 1240 -170 0 0 0.2 0.2 {}
+T {output-gated pair device, drain is the slow node
+narrow fingers: a wide device shifts the
+baseline twice as much with leakage} 1560 -170 0 0 0.2 0.2 {}
 T {tail IK, two units} 1240 70 0 0 0.2 0.2 {}
 T {IK/2 source into the slow node} 1560 -650 0 0 0.2 0.2 {}
-T {slow node 0.38 pF to avdd
-slow loop 4x below the fast
-one at 10 nA} 1880 -410 0 0 0.2 0.2 {}
+T {slow node 1.5 pF to avdd
+limits the wind-up of a large hit} 1880 -410 0 0 0.2 0.2 {}
 T {source device, IK/2 plus input leakage
 narrow and long for low gm
 and low shot noise} 2360 -650 0 0 0.2 0.2 {}
@@ -105,7 +105,7 @@ C {iopin.sym} -360 -520 0 0 {name=p5 lab=avdd}
 C {iopin.sym} -360 -480 0 0 {name=p6 lab=agnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=K0a
 l=20u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -117,7 +117,7 @@ C {lab_pin.sym} -40 0 0 0 {name=l3 sig_type=std_logic lab=ikrum}
 C {lab_pin.sym} 120 0 0 1 {name=l4 sig_type=std_logic lab=agnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=K0b
 l=20u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -128,7 +128,7 @@ C {lab_pin.sym} 340 50 0 1 {name=l6 sig_type=std_logic lab=agnd}
 C {lab_pin.sym} 280 0 0 0 {name=l7 sig_type=std_logic lab=ikrum}
 C {lab_pin.sym} 440 0 0 1 {name=l8 sig_type=std_logic lab=agnd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 -720 0 0 {name=P3
-l=40u
+l=80u
 w=0.15u
 ng=1
 m=1
@@ -141,7 +141,7 @@ C {lab_pin.sym} 600 -720 0 0 {name=l11 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 760 -720 0 1 {name=l12 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=K3
 l=20u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -153,7 +153,7 @@ C {lab_pin.sym} 600 0 0 0 {name=l15 sig_type=std_logic lab=ikrum}
 C {lab_pin.sym} 760 0 0 1 {name=l16 sig_type=std_logic lab=agnd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 -720 0 0 {name=P0
 l=20u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -172,9 +172,9 @@ spiceprefix=X}
 C {lab_pin.sym} 980 -530 0 1 {name=l21 sig_type=std_logic lab=vkp}
 C {lab_pin.sym} 980 -430 0 1 {name=l22 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 -240 0 0 {name=KP
-l=12u
-w=0.15u
-ng=1
+l=16u
+w=0.3u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -185,7 +185,7 @@ C {lab_pin.sym} 920 -240 0 0 {name=l25 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 1080 -240 0 1 {name=l26 sig_type=std_logic lab=agnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=K2
 l=20u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -196,9 +196,9 @@ C {lab_pin.sym} 980 50 0 1 {name=l28 sig_type=std_logic lab=agnd}
 C {lab_pin.sym} 920 0 0 0 {name=l29 sig_type=std_logic lab=ikrum}
 C {lab_pin.sym} 1080 0 0 1 {name=l30 sig_type=std_logic lab=agnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -240 0 0 {name=KR
-l=12u
-w=0.15u
-ng=1
+l=16u
+w=0.3u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -208,9 +208,9 @@ C {lab_pin.sym} 1300 -190 0 1 {name=l32 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1240 -240 0 0 {name=l33 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 1400 -240 0 1 {name=l34 sig_type=std_logic lab=agnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -240 0 0 {name=KO
-l=12u
-w=0.15u
-ng=1
+l=16u
+w=0.3u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -221,7 +221,7 @@ C {lab_pin.sym} 1560 -240 0 0 {name=l37 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1720 -240 0 1 {name=l38 sig_type=std_logic lab=agnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=K1a
 l=20u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -233,7 +233,7 @@ C {lab_pin.sym} 1240 0 0 0 {name=l41 sig_type=std_logic lab=ikrum}
 C {lab_pin.sym} 1400 0 0 1 {name=l42 sig_type=std_logic lab=agnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=K1b
 l=20u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -245,7 +245,7 @@ C {lab_pin.sym} 1560 0 0 0 {name=l45 sig_type=std_logic lab=ikrum}
 C {lab_pin.sym} 1720 0 0 1 {name=l46 sig_type=std_logic lab=agnd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -720 0 0 {name=P1
 l=20u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -257,8 +257,8 @@ C {lab_pin.sym} 1560 -720 0 0 {name=l49 sig_type=std_logic lab=vkp}
 C {lab_pin.sym} 1720 -720 0 1 {name=l50 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/cap_cmim.sym} 1940 -480 0 0 {name=CS
 model=cap_cmim
-w=16u
-l=16u
+w=32u
+l=32u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1940 -530 0 1 {name=l51 sig_type=std_logic lab=slow}

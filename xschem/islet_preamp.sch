@@ -16,15 +16,15 @@ T {0.2 pF load gate decoupling to avdd
 never to agnd, so ripple leaves
 the load current alone} 280 -250 0 0 0.2 0.2 {}
 T {cascode bias diode, 0.1 uA
-narrow and long, Vgs tracks M1
-over corners} -40 -10 0 0 0.2 0.2 {}
+strong inversion puts x at 0.13 V (ss cold)
+to 0.2 V (ff hot), just over M1 vdss} -40 -10 0 0 0.2 0.2 {}
 T {load, 10 fingers of M4 for 1:10
-strong inversion for low noise} 680 -570 0 0 0.2 0.2 {}
+L = 3 um halves its gm and noise} 680 -570 0 0 0.2 0.2 {}
 T {cascode, long L for output resistance
-wide for low Vgs, keeps M1 above 0.1 V} 680 -290 0 0 0.2 0.2 {}
-T {input device, 8 uA
-minimum L, highest Vt lifts the input
-node for the Krummenacher stack} 680 -10 0 0 0.2 0.2 {}
+24 um wide for a low vdss at ff hot} 680 -290 0 0 0.2 0.2 {}
+T {input device, 8 uA, 1.2 um fingers
+minimum L and narrow fingers lift the
+input node for the Krummenacher stack} 680 -10 0 0 0.2 0.2 {}
 T {Cf 5 fF for 200 mV/fC
 fb is joined to out in the channel
 and opened only to break the loop} 1140 -250 0 0 0.2 0.2 {}
@@ -64,7 +64,7 @@ C {ipin.sym} -360 -480 0 0 {name=p4 lab=icas}
 C {iopin.sym} -360 -440 0 0 {name=p5 lab=avdd}
 C {iopin.sym} -360 -400 0 0 {name=p6 lab=agnd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -640 0 0 {name=M4
-l=1.5u
+l=3u
 w=0.5u
 ng=1
 m=1
@@ -96,8 +96,8 @@ spiceprefix=X}
 C {lab_pin.sym} 340 -370 0 1 {name=l9 sig_type=std_logic lab=vpf}
 C {lab_pin.sym} 340 -270 0 1 {name=l10 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -80 0 0 {name=M5
-l=16u
-w=0.15u
+l=68u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -108,7 +108,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l12 sig_type=std_logic lab=agnd}
 C {lab_pin.sym} -40 -80 0 0 {name=l13 sig_type=std_logic lab=icas}
 C {lab_pin.sym} 120 -80 0 1 {name=l14 sig_type=std_logic lab=agnd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 -640 0 0 {name=M3
-l=1.5u
+l=3u
 w=5u
 ng=10
 m=1
@@ -121,8 +121,8 @@ C {lab_pin.sym} 680 -640 0 0 {name=l17 sig_type=std_logic lab=vpf}
 C {lab_pin.sym} 840 -640 0 1 {name=l18 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 -360 0 0 {name=M2
 l=1u
-w=16u
-ng=4
+w=24u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -133,7 +133,7 @@ C {lab_pin.sym} 680 -360 0 0 {name=l21 sig_type=std_logic lab=icas}
 C {lab_pin.sym} 840 -360 0 1 {name=l22 sig_type=std_logic lab=agnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 -80 0 0 {name=M1
 l=0.13u
-w=4u
+w=2.4u
 ng=2
 m=1
 model=sg13_lv_nmos
