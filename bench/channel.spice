@@ -21,3 +21,8 @@ vcallo  callo 0 {vcal}
 rcalhi  calhi vcal_hi 1k
 rcallo  callo vcal_lo 1k
 chit    hit agnd 10f
+
+* With the threshold near the baseline the op can land on the comparator's
+* balanced, unstable point, from which the transient may start with hit
+* high. The nodeset starts the solve from the idle state.
+.nodeset v(hit)=0

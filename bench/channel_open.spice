@@ -1,15 +1,16 @@
 * ------------------------------------------------------------------------------
 * channel_open.spice : the channel with its preamplifier loop opened
 * ------------------------------------------------------------------------------
-* As islet_channel, but the core's out and fb pins come out as drive and load
-* for a loop probe, and the sensor and bench sources are inside.
+* As islet_channel without its core, with the sensor and bench sources
+* inside. The deck places the core itself, with its out and fb pins apart for
+* a loop probe, so that probes of the core's inner nets name the core from the
+* top level, which is where the extracted core's flat names are mapped.
 
 .include sensor.spice
 .include bias.spice
 .include supplies.spice
 
-.subckt islet_open drive load avdd agnd
-xcore   in drive load vref vth dp dn ipa icas ikrum idisc avdd agnd islet_core
+.subckt islet_open in vref vth dp dn ipa icas ikrum idisc avdd agnd
 xdisc   dp dn hit idisc2 avdd agnd islet_disc
 xtdac   code0 code1 code2 code3 dp dn itdac avdd agnd islet_tdac
 xinj    inj vcal_hi vcal_lo in avdd agnd islet_inject

@@ -3,19 +3,25 @@ ISLET power: idle power per channel after a supply ramp
 * power.sp : AVDD current and bench bias currents, settled
 * ------------------------------------------------------------------------------
 * AVDD and every bias current rise together in 1 us, as the periphery would
-* bring them up. The power is read over the last 5 us of 60 us, and only if the
-* output has come within 1 mV of the operating point (an op with the ramps at
-* their final value) and stays there. Bias currents into the pixel come from
-* the periphery's AVDD, so each counts as its value times AVDD.
+* bring them up. The power is read over the last 5 us of the run, and only if
+* the output has come within 1 mV of the operating point (an op with the ramps
+* at their final value) by half the run and stays there. Bias currents into
+* the pixel come from the periphery's AVDD, so each counts as its value times
+* AVDD.
 
-.param ileak=10n qhit=0 thit=1 dvth=0.03 vref_offset=-0.02 code=8
+* Run length, at least twice the slowest settling over the five corners
+* (114.6 us at slow_cold on the resized schematic, from a 600 us run). The
+* startup row allows half.
+.param run_length=300u
+
+.param ileak=10n qhit=0 thit=1 dvth=0.03 vref_offset=-0.045 code=8
 .param ikrum=10n itdac=24n dsh=0 injon=0 tinj=1 vcal=0.2
 .param ripple=0 tripple=1 sensor_ac=0 ramp_on=0
 .include ../netlist/islet_channel.spice
 .include sensor.spice
 .include bias.spice
 .options method=gear reltol=1e-4
-.save v(xdut.out) v(vref) v(avdd) i(vavdd) v(ramp) v(biassum)
+.save v(xdut.out) v(vref) v(avdd) i(vavdd) v(ramp) v(biassum) v(runlength)
 
 * rails and the ramp; with ramp_on = 0 the ramp sits at 1 for the op
 vramp   ramp 0 pwl(0 {1 - ramp_on} 1u 1)
@@ -47,6 +53,7 @@ ctdac   itdac  0  0.5p
 * the sum of the currents into the pixel, as a voltage for the control block
 vbiassum biassum 0 {0.1u + ikrum + 0.25u + 0.1u + itdac}
 rbiassum biassum 0 1meg
+vrunlength runlength 0 {run_length}
 
 xdut    in hit vref vth vcal_hi vcal_lo inj code0 code1 code2 code3
 +       ipa icas ikrum idisc idisc2 itdac avdd agnd islet_channel
@@ -61,32 +68,49 @@ vcalhi  vcal_hi 0 {vcal}
 vcallo  vcal_lo 0 {vcal}
 chit    hit agnd 10f
 
+* the op starts from the comparator's idle state, as in channel.spice
+.nodeset v(hit)=0
+
 .control
 set num_threads=1
+
+.include lib/solver.ctl
 
 * operating point at full supply
 op
 let op_out = v(xdut.out) - v(vref)
 set op_out_v = "$&op_out"
+let run_end = v(runlength)
+let read_from = run_end - 5u
+let window_end = run_end/2
+set run_end_s = "$&run_end"
+set read_from_s = "$&read_from"
+set window_end_s = "$&window_end"
 
 * ramp from zero
 alterparam ramp_on = 1
 reset
-tran 10n 60u 0 20n uic
+tran 10n $run_end_s 0 20n uic
 let settle_dev = v(xdut.out) - v(vref) - $op_out_v
 set settle_band = 1e-3
 .include lib/settle.ctl
-let settle_us = 1e6*($settle_last - 1u)
-let n = length(time)
-print settle_us
-if $settle_last < 50u
-  meas tran iavdd avg i(vavdd) from=55u to=60u
-  meas tran vrail avg v(avdd) from=55u to=60u
-  let bias_in = v(biassum)[n-1]
+
+* a signal still outside the band at the last point never settled
+let last_time = time[length(time)-1]
+if $settle_last < last_time
+  let settle_us = 1e6*($settle_last - 1u)
+  print settle_us
+else
+  echo "no settle time: the output is outside 1 mV at the end of the run"
+end
+if $settle_last < $window_end_s
+  meas tran iavdd avg i(vavdd) from=$read_from_s to=$run_end_s
+  meas tran vrail avg v(avdd) from=$read_from_s to=$run_end_s
+  let bias_in = v(biassum)[length(time)-1]
   let power_uw = 1e6*vrail*(iavdd + bias_in)
   print power_uw
 else
-  echo "no power figure: the output had not settled within 1 mV by 50 us"
+  echo "no power figure: the output had not settled within 1 mV by half the run"
 end
 .endc
 .end

@@ -2,20 +2,22 @@ ISLET trim: raw and trimmed threshold of one mismatch sample
 * ------------------------------------------------------------------------------
 * trim.sp : threshold before and after the code search
 * ------------------------------------------------------------------------------
-* VREF and VTH are one fixed setting for every sample, as on a chip. They are
-* the tt values of the bench generator: VREF is the replica Vgs (442.6 mV)
-* less 20 mV, and VTH sits 12.7 mV above it, which puts the threshold of a
-* pixel without mismatch at about 1000 e with code 8 (hits, tt, 10 nA).
+* Run by trim.py after trim_references.sp. VREF and VTH are one fixed setting
+* for every sample, as on a chip, taken from the bench generator on a run
+* without mismatch with VTH at 1000 e for code 8.
 * The raw threshold is taken at code 8. The code is then found by a
 * successive approximation from the MSB, keeping a bit when a 1000 e hit
 * still fires, since a higher code raises the threshold, and applied as pins.
 * A pixel whose hit is already high before the injection counts as firing,
 * as its threshold then sits inside the hysteresis above the baseline.
 
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $SIGNOFF_DIR/references.spice
+
 .param ileak=10n qhit=0 thit=60n dvth=0 vref_offset=0 code=8
 .param ikrum=10n itdac=24n dsh=0 injon=0 tinj=1 vcal=0.2
 .param ripple=0 tripple=1 sensor_ac=0
-.param vref_fixed=0.4226 vth_fixed=0.4353
 .include ../netlist/islet_channel.spice
 .include sensor.spice
 .include bias.spice
@@ -40,8 +42,14 @@ rcalhi  calhi vcal_hi 1k
 rcallo  callo vcal_lo 1k
 chit    hit agnd 10f
 
+* the op starts from the comparator's idle state, as in channel.spice
+.nodeset v(hit)=0
+
 .control
 set num_threads=1
+
+.include lib/solver.ctl
+
 set trial_step = "0.5n 320n 0 1n"
 set edge_from = 50n
 set edge_to = 320n
