@@ -7,6 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES   := islet_preamp islet_krum islet_discpair islet_disc islet_tdac islet_inject
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 PYTHON   ?= python3
+JOBS     ?= 2
 
 .PHONY: all netlist demo test unit signoff train clean
 
@@ -28,23 +29,52 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/raw/$*.spice > $@
 
 # ------------------------------------------------------------------------------
+# Core layout
+# ------------------------------------------------------------------------------
+# Magic exits 0 when the script fails, so the GDS is removed first and must
+# exist afterwards. The picture needs a python with the klayout module.
+
+MAGICRC       := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: layout layout-png
+
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/islet_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/islet_core.tcl < /dev/null
+	test -s build/layout/islet_core.gds
+
+layout-png: layout
+	$(LAYOUT_PYTHON) layout/plot_layout.py
+
+# ------------------------------------------------------------------------------
 # Demo and tests
 # ------------------------------------------------------------------------------
 
-demo: netlist
+demo: netlist layout
 	signoff sim signoff/islet.toml hits --corner tt
 
 # 64 injections on transistors at tt, outside CI (about a minute)
-train: netlist
+train: netlist layout
 	signoff sim signoff/islet.toml train --corner tt
+
+# every crossing corner of bench/crossings.toml, outside CI (about 10 minutes
+# on two cores), written to doc/crossings.rst
+.PHONY: crossings
+crossings: netlist layout
+	$(PYTHON) bench/crossings.py -j $(JOBS)
 
 unit:
 	$(PYTHON) tests/run_tests.py
 
-signoff: netlist
-	signoff run signoff/islet.toml
+# every configuration runs, and a failure of either fails the target
+CONFIGS := signoff/islet_core.toml signoff/islet.toml
 
-test: netlist unit signoff
+signoff: netlist layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+test: netlist layout unit signoff
 
 clean:
 	rm -rf build
