@@ -166,3 +166,98 @@ the channel, S1 by its analysis alone.
      - Own rows krum_tail_vds_fast_hot (at least 0.20 V) and
        krum_ref_vds_fast_hot (at least 0.15 V) before the rails move; row
        supply_shift.
+
+3. Findings of the review of the first cut
+------------------------------------------
+
+The first cut was run at eight crossings, its noise and threshold spread
+were broken down by device, and the revised plan was read by a reviewer who
+had no part in it. The table keeps each finding with the row or run that
+covers it. Figures are from `signoff run` on configuration islet, with the
+core extracted and the other cells on the schematic, unless named otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - A 20 ke hit winds up the slow node, and a 1616 e hit 2 us later does
+       not fire although its output crosses the threshold level.
+     - high
+     - Slow-node capacitor 1.5 pF (was 0.38 pF). The second hit had missed
+       because it crossed VTH by only 9.6 mV for 45 ns with the
+       discriminator's dn node 75 mV below idle (see Design failures).
+     - Own rows recovery_big and recovery_next (recovery bench) at every
+       corner and both leakages: one pulse each.
+   * - R13
+     - After a reset the op fails at ss, 1.32 V, -20 C, 10 nA, and hits and
+       supply print nothing.
+     - medium
+     - `optran` with a 1 ms fallback in every deck, a nodeset on hit, and a
+       1 Tohm rshunt in the configuration's options (see Design failures).
+     - Every bench at the eight crossings, doc/crossings.rst.
+   * - R14
+     - The input device and the source device leave saturation at the
+       fast crossings.
+     - medium
+     - Cascode bias diode in strong inversion, narrower input fingers, a
+       wider cascode, and a longer bias diode for the source device's
+       cascode.
+     - Own rows sat_xm1 to sat_xdt (loop bench, vds - vdss from shadow
+       copies of each device) at every corner and both leakages, at
+       nominal rails. The worst with the rails moved is printed as
+       sat_*_worst_v.
+   * - R15
+     - The 0.1 V goal passes a VREF-gated device in triode.
+     - medium
+     - Headroom judged as vds - vdss beside the 0.1 V goals, which stay.
+     - Own row sat_xkr, and the goals on krum_tail_vds and krum_ref_vds.
+   * - R16
+     - Start-up outruns the power bench's window at the slow corners.
+     - high
+     - The power bench runs 300 us, at least twice the slowest settling
+       (115 us at slow_cold).
+     - Own row startup (settle_us at most 150 us) at every corner; the
+       power row at tt.
+   * - R17
+     - The trim bench types in VREF and VTH from a tt run.
+     - medium
+     - The trim bench derives both from the VREF generator and the hits
+       bench's bisection, on a run with the nominal model libraries, before
+       each sample.
+     - Trim bench (vref_v, vth_v) and the reported row trimmed_mean.
+   * - R18
+     - A nine-fold Krummenacher pair lags the fast return or loses the
+       VREF-gated device's headroom.
+     - high
+     - The added area is spread over the pair (4.8 um2 each, two narrow
+       fingers), the replica chain (40 um2 units) and the discriminator pair
+       (12 um2 each), VREF moved to the replica less 45 mV, DAC step kept at
+       about a fifteenth of 6.5 raw sigma. The raw spread fell from 298 to
+       142 e (30 samples at tt). An earlier drawing, whose extraction
+       numbered the devices otherwise and so drew other samples, gave
+       169 e, so the 150 e target is not shown to be met (see the goal on
+       dispersion_raw, at most 180 e).
+     - Rows enc, stability, the headroom and saturation rows, dispersion
+       and dispersion_raw; the goal on spec.dispersion_raw.
+   * - R19
+     - A lag-free Krummenacher return in the model reads the gain low.
+     - high
+     - A first-order lag in the model.
+     - Later: row model_gain, with the model.
+   * - R20
+     - The slow-node capacitor on AGND cannot fail the ripple row.
+     - high
+     - The planted fault returns the load-gate capacitor (vpf) to AGND.
+     - Fault fault_load_gate_cap on the ripple row.
+   * - R21
+     - The trim budget leaves out the search's own noise.
+     - medium
+     - 256 injections for the two low bits.
+     - Later: the trim bench with codes from the search against the noisy
+       model.

@@ -120,3 +120,76 @@ stretch row (noise bench). Halving IK to 5 nA, the bias change that the
 budget named for it, raised the ENC at tt from 130 to 134 e, so at 1 nA the
 shot noise is not what limits the channel. The noise has not been broken
 down by device yet. The row stays printed as missed.
+
+13. A large hit blinded the pixel
+---------------------------------
+
+On the first cut at tt and 10 nA, a 1616 e hit 2 us after a 20 ke hit gave
+no pulse (recovery deck with ngspice on the first-cut schematic netlist,
+outside signoff). The 20 ke hit clips the output for about 0.6 us, and the
+pair steers fully, so the slow node fell by 8.5 mV while the slow loop's time
+constant was 1 to 3 us. On release the source device gave the charge back:
+the output sat 21.6 mV below its baseline at 1 us and 14.6 mV below at 2 us.
+The second hit then crossed VTH by 9.6 mV for about 45 ns, but the
+discriminator's dn node started 75 mV below its idle level (0.19 against
+0.265 V), and its gain stage fell only to 0.91 V, so hit never rose. At the
+baseline a 1000 e hit needs about 8 mV over VTH at its peak to fire.
+
+The slow-node capacitor was raised from 0.38 to 1.5 pF, which cuts the
+wind-up four times, and the output now sits 2.7 to 5.3 mV below its
+baseline before the second hit (recovery bench deficit_mv, every corner and
+both leakages). The recovery rows are met at every corner and both
+leakages (signoff run, configuration islet, extracted core). Start-up
+became slower: the output settles within 115 us at slow_cold (power bench).
+
+14. Cascode bias that did not track the input device
+----------------------------------------------------
+
+The first cut's cascode bias diode (0.15 um by 16 um) held the input
+device's drain at 0.096 V at fast_cold and 0.187 V at slow_hot, while the
+device's vdss spans 0.11 to 0.15 V, so the input device sat 31 mV inside
+triode at fast_cold (loop bench saturation margin, first-cut schematic).
+Shorter and narrower diodes kept the wrong process trend. The diode is now
+0.6 um by 68 um in strong inversion, the input device has 1.2 um fingers,
+which lift the input node by about 20 mV, and the cascode is 24 um wide for
+a lower vdss. The input node is the budget of the Krummenacher stack and the
+output node that of the input stack, so the margins stay small: 9 mV for the
+input device at fast_cold and 13 mV for the cascode at fast_hot (loop bench,
+extracted core). With the rails moved by 35 mV at fast_hot the cascode sits
+about 20 mV inside triode, which the loop bench prints as sat_xm2_worst_v.
+
+15. Source device in triode
+---------------------------
+
+The PMOS source device XPS sat 5 mV inside triode at tt and 32 mV at
+fast_cold on the first cut, because its cascode bias diode XP3 (0.15 um by
+40 um) left it only the difference of two Vsg. XP3 is now 80 um long, and
+XPS keeps at least 42 mV over vdss (loop bench, extracted core).
+
+16. Wide Krummenacher devices moved the baseline with leakage
+-------------------------------------------------------------
+
+Widening the pair to a single 1.35 um by 12 um device for matching made the
+baseline move by 2.3 mV between 0 and 10 nA at slow_hot, about 95 e, against
+0.94 mV for the 0.15 um device (op of the channel with ngspice on a scratch
+netlist, outside signoff). The slow node moves by about 100 mV over the
+leakage range, and the wide device's drain moves its current more. Narrow
+fingers keep the small shift but lose Vgs, which the fast_hot headroom rows
+need. The pair and its replica are now two 0.15 um by 16 um fingers each,
+and the leakage shift is 41 e at slow_hot (supply bench, extracted core).
+
+17. Operating points that failed after a reset
+----------------------------------------------
+
+With the resized core, some ops after `reset` failed in every stepping and
+ended in NaN ("trouble with node ipa"), at single mismatch samples and at
+some crossings, and other ops converged to the comparator's balanced point,
+so that the transient started with hit high and the trial was void. More
+iterations (itl1, itl6) or `noopiter` fixed some cases and broke others.
+Every deck now skips the direct solve and lets the transient fallback run
+for 1 ms (`optran`), starts the solve from the comparator's idle state
+(`.nodeset` on hit), and every run has a 1 Tohm shunt on each node
+(`rshunt` in the configuration's options). Over 33 hard cases (the recovery
+deck at the five corners and three crossings, on the resized netlist and on
+a variant with a smaller Cf, and 20 mismatch samples of a threshold
+bisection) no op then failed (ngspice on scratch netlists, outside signoff).

@@ -27,69 +27,112 @@ Every device is sg13_lv MOS or a kit passive.
 
 ## 1. Results
 
-The figures below come from one run of `signoff run signoff/islet.toml`
-(configuration islet, kind models) on the schematic netlists with estimated
-wire loads; nothing is extracted yet and no figure comes from a model. Each
-row gives its worst value over the five corners (tt, slow_cold, slow_hot,
-fast_cold, fast_hot) and over 0 and 10 nA of leakage where the row asks for
-both, with the bench and corner that gave it.
+The figures below come from one run of `make test` on this machine, whose
+`signoff run signoff/islet.toml` (configuration islet, kind models) simulated
+the core (preamplifier, Krummenacher and discriminator pair) as extracted
+from its Magic layout, and the discriminator, DAC and injector on their
+schematic netlists with estimated wire loads. signoff's status words read
+"on the schematic" for every row of this configuration, although its notes
+name only those three cells as simulated from their SPICE netlists. No
+figure comes from a model. Each row gives its worst value over the five
+corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) and over 0 and 10 nA
+of leakage where the row asks for both, with the bench and corner that gave
+it.
 
 | Row | Limit | Worst | Bench, corner |
 |---|---|---|---|
-| ENC, 10 nA, from .noise | at most 200 e rms | 168.4 e rms | noise, fast_hot |
-| ENC, 1 nA (stretch) | at most 90 e rms | 144.7 e rms, missed | noise, fast_hot |
-| Charge sensitivity | at least 80 mV/fC | 132.6 mV/fC | pulse, slow_hot |
-| Peaking time | at most 120 ns | 25.6 ns | pulse, fast_hot |
-| Threshold shift, rails moved 35 mV | at most 60 e | 34.4 e | supply, slow_hot |
-| Power per channel | at most 20 uW | 15.2 uW | power, tt |
-| Dispersion after trim, 30 samples | at most 80 e rms | 41.5 e rms | trim, tt |
-| Dispersion after trim (stretch) | at most 50 e rms | 41.5 e rms | trim, tt |
-| Dispersion before trim | reported | 298 e rms | trim, tt |
+| ENC, 10 nA, from .noise | at most 200 e rms | 160.0 e rms | noise, slow_hot |
+| ENC, 1 nA (stretch) | at most 90 e rms | 127.5 e rms, missed | noise, slow_hot |
+| Charge sensitivity | at least 80 mV/fC | 136.2 mV/fC | pulse, slow_hot |
+| Peaking time | at most 120 ns | 51.2 ns | pulse, fast_hot |
+| Threshold shift, rails moved 35 mV | at most 60 e | 31.3 e | supply, fast_hot |
+| Power per channel | at most 20 uW | 15.6 uW | power, tt |
+| Dispersion after trim, 30 samples | at most 80 e rms | 22.5 e rms | trim, tt |
+| Dispersion after trim (stretch) | at most 50 e rms | 22.5 e rms | trim, tt |
+| Dispersion before trim | reported | 142.3 e rms | trim, tt |
 | 1616 e hit fires exactly once | 1 | 1 | hits, every corner |
 | 300 e hit never fires | 0 | 0 | hits, every corner |
 | False hits under 30 mV ripple at 40 MHz | 0 | 0 | ripple, every corner |
-| Phase margin of the preamplifier loop | at least 60 deg | 101.4 deg | loop, slow_cold |
+| Phase margin of the preamplifier loop | at least 60 deg | 84.2 deg | loop, fast_cold |
 
 The project adds rows and goals of its own, with limits that are not the
-specification's. The first three are goals on the worst figure of their row.
+specification's. The first three are goals on the worst figure of their row,
+and the saturation margins are vds - vdss with vdss from the kit's model, at
+nominal rails.
 
 | Own row | Limit | Worst | Bench, corner |
 |---|---|---|---|
-| Threshold shift, 0 against 10 nA | at most 60 e | 46.9 e | supply, slow_hot |
-| Krummenacher tail Vds | at least 0.1 V | 0.169 V | loop, slow_cold |
-| VREF-gated device Vds | at least 0.1 V | 0.155 V | loop, fast_hot |
-| Tail Vds before the rails move | at least 0.20 V | 0.228 V | loop, fast_hot |
-| VREF-gated Vds before the rails move | at least 0.15 V | 0.155 V | loop, fast_hot |
+| Threshold shift, 0 against 10 nA | at most 60 e | 40.6 e | supply, slow_hot |
+| Krummenacher tail Vds | at least 0.1 V | 0.193 V | loop, slow_cold |
+| VREF-gated device Vds | at least 0.1 V | 0.161 V | loop, fast_hot |
+| Tail Vds before the rails move | at least 0.20 V | 0.251 V | loop, fast_hot |
+| VREF-gated Vds before the rails move | at least 0.15 V | 0.161 V | loop, fast_hot |
+| Input device XM1 saturation margin | at least 0 V | 8.9 mV | loop, fast_cold |
+| Cascode XM2 saturation margin | at least 0 V | 13.3 mV | loop, fast_hot |
+| PMOS load XM3 saturation margin | at least 0 V | 325 mV | loop, slow_hot |
+| XKR saturation margin | at least 0 V | 30.2 mV | loop, fast_hot |
+| XKO saturation margin | at least 0 V | 116 mV | loop, slow_hot |
+| Tail XK1a saturation margin | at least 0 V | 117 mV | loop, slow_hot |
+| Source device XPS saturation margin | at least 0 V | 42.5 mV | loop, fast_cold |
+| Its cascode XPC saturation margin | at least 0 V | 79.4 mV | loop, slow_hot |
+| Discriminator tail XDT saturation margin | at least 0 V | 81.3 mV | loop, fast_hot |
+| Start-up, output within 1 mV | at most 150 us | 115.8 us | power, slow_cold |
+| 20 ke hit fires exactly once | 1 | 1 | recovery, every corner |
+| 1616 e hit 2 us after a 20 ke hit fires | 1 | 1 | recovery, every corner |
 | Noisy 1616 e hit under ripple | exactly 1 | 1 | ripple, every corner |
 | Injected charge for 1000 e | 850 to 1150 e | 908 to 1092 e | inject, fast_cold and slow_hot |
+| Raw spread (goal) | at most 180 e rms | 142.3 e rms | trim, tt |
+| Mean threshold after trim | reported | 957 e | trim, tt |
+| Spread of the injected charge | reported | 7.5 e rms | inject, tt |
 
-Until the trim logic exists, the trim bench finds each sample's code by a
-successive approximation in its deck, with one fixed VREF and VTH for every
+With the rails moved by 35 mV the cascode XM2 sits about 20 mV inside triode
+at fast_hot. The loop bench prints that case as sat_xm2_worst_v, and the
+threshold shift row judges its effect.
+
+The drawn core has a configuration of its own, signoff/islet_core.toml (kind
+analog), which the same `make test` ended with SIGNOFF PASS: no DRC error in
+the kit's deck, an LVS match of 28 devices and 13 ports, C extraction, and a
+charge sensitivity of the core alone of at least 80 mV/fC at tt, slow_cold
+and fast_hot (bench core). The core measures 91.3 by 61.8 um, and
+doc/islet_core_layout.png shows it. The two planted faults of this stage
+are caught: a swapped connection in the Krummenacher pair's array by LVS, and
+the load-gate capacitor returned to AGND by the ripple row.
+
+The trim bench derives VREF and VTH as the hits bench does, on a run with
+the kit's nominal libraries, and then finds each sample's code by a
+successive approximation in its deck, with the same VREF and VTH for every
 sample. The real-number model, the trim logic and its flow are not written
-yet, and the core is not drawn, so their rows stand open in signoff/pending, which CI
-prints. Design failures met so far are in doc/failures.rst, and the review
-findings with the tests that cover them in doc/design_review.rst.
+yet, so their rows stand open in signoff/pending, which CI prints. The runs
+at the crossings of the supply, temperature and passive ranges are in
+doc/crossings.rst, design failures met so far in doc/failures.rst, the
+attempts at the 1 nA ENC row in doc/attempts/, and the review findings with
+the tests that cover them in doc/design_review.rst.
 
 ## 2. Using it
 
-Two commands serve.
+These commands serve.
 
 | Command | What it does |
 |---|---|
-| `make demo` | netlists the schematics and runs the hits bench at tt, which prints the 1616 e and 300 e hits at 0 and 10 nA |
-| `make test` | netlists the schematics, runs the known-answer tests of the bench routines (tests/run_tests.py), then `signoff run signoff/islet.toml` |
+| `make demo` | netlists the schematics, draws the core and runs the hits bench at tt, which prints the 1616 e and 300 e hits at 0 and 10 nA |
+| `make test` | netlists the schematics, draws the core, runs the known-answer tests of the bench routines (tests/run_tests.py), then `signoff run` on signoff/islet_core.toml and signoff/islet.toml |
+| `make layout` | draws the core in Magic into build/layout (`make layout-png` also writes doc/islet_core_layout.png) |
+| `make crossings` | runs the benches at the crossings outside CI and writes doc/crossings.rst (`JOBS=N` sets the cores) |
+| `make train` | 64 injections of 1000 e at 1 us on transistors at tt, outside CI |
 
-`make test` is what CI runs, through .ci/run. It needs ngspice, xschem, the
-IHP SG13G2 kit under PDK_ROOT and `signoff`, the project's sign-off command,
-which is installed on the machine and is not part of this repository. Only a
-last line of SIGNOFF PASS from `signoff` is a sign-off; SIGNOFF OPEN means
-that every failing item is on the pending list. One bench at one corner runs
-with `signoff sim signoff/islet.toml BENCH --corner tt`.
+`make test` is what CI runs, through .ci/run, in about 12 minutes on 8 cores.
+It needs ngspice, xschem, Magic, the IHP SG13G2 kit under PDK_ROOT and
+`signoff`, the project's sign-off command, which is installed on the machine
+and is not part of this repository. Only a last line of SIGNOFF PASS from
+`signoff` is a sign-off; SIGNOFF OPEN means that every failing item is on the
+pending list. One bench at one corner runs with
+`signoff sim signoff/islet.toml BENCH --corner tt`.
 
 ## 3. Layout of the sources
 
 The leaf cells are xschem schematics in xschem/, whose netlists `make netlist`
-writes to build/xschem/. The levels above them are hand-written SPICE.
+writes to build/xschem/. The levels above them are hand-written SPICE, and
+the core is drawn by a Magic script.
 
 | Path | Contents |
 |---|---|
@@ -99,12 +142,14 @@ writes to build/xschem/. The levels above them are hand-written SPICE.
 | xschem/islet_disc | mirror load, gain stage, hysteresis, output inverters |
 | xschem/islet_tdac | 4-bit binary steering DAC |
 | xschem/islet_inject | Cinj with transmission gates and strobe inverter |
-| netlist/islet_core.spice | preamp, Krummenacher and pair, the block to be drawn |
-| netlist/islet_channel.spice | the whole channel with wire loads |
-| bench/ | sensor model, bias and VREF generator, decks, routines in bench/lib |
-| signoff/ | configuration, locked limits and the pending list |
-| tests/ | known-answer cases for bench/lib and the worst-of-two form of loop.sp |
+| netlist/islet_core.spice | preamp, Krummenacher and pair, the drawn block |
+| netlist/islet_channel.spice | the whole channel with wire loads between the blocks |
+| layout/ | the Magic script of the core and the script of its picture |
+| bench/ | sensor model, bias and VREF generator, decks, the trim and crossing scripts, routines in bench/lib |
+| signoff/ | configurations, locked limits and the pending list |
+| tests/ | known-answer cases for bench/lib and the bench scripts, and the planted faults in tests/faults |
 
-The kit's MOS subcircuits compute junction areas and perimeters from w and ng,
-since the schematics give none, and estimated wire loads are in the two SPICE
-levels.
+The kit's MOS subcircuits compute junction areas and perimeters from w and ng
+in the schematic netlists, and Magic's extraction gives them for the core.
+Estimated wire loads remain in netlist/islet_channel.spice, between the
+blocks.
