@@ -101,11 +101,16 @@ MISMATCH_HEADER = """* tt sample 4
 
 
 @functools.cache
-def load_trim():
-    spec = importlib.util.spec_from_file_location("trim_bench", BENCH / "trim.py")
+def load_script(name):
+    """A bench script of bench/ as a module, for its functions."""
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", BENCH / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def load_trim():
+    return load_script("trim")
 
 
 def raises(function, *args, **keywords):
@@ -197,12 +202,8 @@ row sat_xdt, missed on the schematic: -0.019 V (at least 0) at tt_hot ileak=0
 """
 
 
-@functools.cache
 def load_crossings():
-    spec = importlib.util.spec_from_file_location("crossings_bench", BENCH / "crossings.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("crossings")
 
 
 def crossing_run(table=CROSSING_TABLE, values=CROSSING_VALUES):
