@@ -9,7 +9,10 @@ ISLET design failures
 Each entry gives what was seen, its cause and the fix. Figures of a first cut
 come from ngspice runs of the first hand-written netlists at tt, before the
 schematics were drawn. All others come from the benches of signoff/islet.toml
-on the schematic netlists, at the corner named.
+at the corner named, unless the entry names another run: on the schematic
+netlists in entries 1 to 12, and with the core extracted from its layout
+(the other cells on their schematics) in the figures that entries 13 to 17
+give for the design as it now stands.
 
 1. Discriminator tail without a bias
 ------------------------------------
