@@ -59,8 +59,8 @@ demo: netlist layout
 train: netlist layout
 	signoff sim signoff/islet.toml train --corner tt
 
-# every crossing corner of bench/crossings.toml, outside CI (about 10 minutes
-# on two cores), written to doc/crossings.rst
+# every crossing corner of bench/crossings.toml, outside CI (11.5 minutes with
+# JOBS=6), written to doc/crossings.rst
 .PHONY: crossings
 crossings: netlist layout
 	$(PYTHON) bench/crossings.py -j $(JOBS)

@@ -5,10 +5,10 @@ ISLET train: 64 injections of 1000 e at 1 us on transistors
 * inj rises every 1 us and falls 500 ns later, so each 1000 e injection is
 * followed by the opposite charge when the plate returns. The baseline is
 * read just before the first and the last injection, and hit edges are
-* counted with the
-* threshold set for 1000 e as in the hits bench at tt (12.7 mV above VREF).
+* counted with the threshold set for 1000 e as the hits bench found it at tt
+* and 10 nA on the extracted core (16.3 mV above VREF, make test).
 
-.param ileak=10n qhit=0 thit=1 dvth=0.0127 vref_offset=-0.045 code=8
+.param ileak=10n qhit=0 thit=1 dvth=0.0163 vref_offset=-0.045 code=8
 .param ikrum=10n itdac=24n dsh=0 ripple=0 tripple=1 sensor_ac=0
 .param vcal_lo=0.2 vcal_step=0.0685 injon=0 tinj=1
 .include ../netlist/islet_channel.spice
@@ -31,10 +31,10 @@ vcallo  callo 0 {vcal_lo}
 rcalhi  calhi vcal_hi 1k
 rcallo  callo vcal_lo 1k
 chit    hit agnd 10f
+cnc     nc 0 1f
 
 * the op starts from the comparator's idle state, as in channel.spice
 .nodeset v(hit)=0
-cnc     nc 0 1f
 
 .control
 set num_threads=1

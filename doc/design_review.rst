@@ -113,10 +113,11 @@ bring the cover where it does not exist yet.
      - 64 injections every 400 ns hold the baseline 230 e low.
      - medium
      - Injection period of 1 us and the slow loop in the model.
-     - ``make train`` (bench train, tt, schematic, outside CI): 64
+     - ``make train`` (bench train, tt, extracted core, outside CI): 64
        injections of 1000 e at 1 us with a 500 ns strobe. The plate's return
        injects the opposite charge, so the baseline before the last injection
-       lies 0.34 mV above that before the first, and all 64 fire. Later: the
+       lies 0.57 mV above that before the first (0.34 mV on the first-cut
+       schematic), and all 64 fire. Later: the
        model bench sar_failures with the slow loop in the model.
 
 2. Cases of the second review
@@ -237,8 +238,11 @@ core extracted and the other cells on the schematic, unless named otherwise.
      - high
      - The added area is spread over the pair (4.8 um2 each, two narrow
        fingers), the replica chain (40 um2 units) and the discriminator pair
-       (12 um2 each), VREF moved to the replica less 45 mV, DAC step kept at
-       about a fifteenth of 6.5 raw sigma. The raw spread fell from 298 to
+       (12 um2 each), VREF moved to the replica less 45 mV. The DAC current
+       stays at 24 nA: its step of 69 e at tt is a fifteenth of 6.5 times
+       the 159 e raw spread of 28 samples (threshold at codes 0 and 15, and
+       a threshold bisection over mismatch, both with ngspice on the
+       resized schematic outside signoff). The raw spread fell from 298 to
        142 e (30 samples at tt). An earlier drawing, whose extraction
        numbered the devices otherwise and so drew other samples, gave
        169 e, so the 150 e target is not shown to be met (see the goal on

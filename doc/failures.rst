@@ -148,25 +148,27 @@ became slower: the output settles within 115 us at slow_cold (power bench).
 14. Cascode bias that did not track the input device
 ----------------------------------------------------
 
-The first cut's cascode bias diode (0.15 um by 16 um) held the input
-device's drain at 0.096 V at fast_cold and 0.187 V at slow_hot, while the
-device's vdss spans 0.11 to 0.15 V, so the input device sat 31 mV inside
-triode at fast_cold (loop bench saturation margin, first-cut schematic).
-Shorter and narrower diodes kept the wrong process trend. The diode is now
+The first cut's cascode bias diode (0.15 um by 16 um) left the input device
+31 mV inside triode at fast_cold (loop bench saturation margin, first-cut
+schematic). On a first resize it held the device's drain at 0.096 V at
+fast_cold and 0.187 V at slow_hot, while the device's vdss spans 0.11 to
+0.15 V (op of the channel with ngspice on a scratch netlist, outside
+signoff). Shorter and narrower diodes kept the wrong process trend. The diode is now
 0.6 um by 68 um in strong inversion, the input device has 1.2 um fingers,
-which lift the input node by about 20 mV, and the cascode is 24 um wide for
-a lower vdss. The input node is the budget of the Krummenacher stack and the
+which lift the input node by 28 mV at fast_hot (the same kind of op), and
+the cascode is 24 um wide for a lower vdss. The input node is the budget of the Krummenacher stack and the
 output node that of the input stack, so the margins stay small: 9 mV for the
 input device at fast_cold and 13 mV for the cascode at fast_hot (loop bench,
 extracted core). With the rails moved by 35 mV at fast_hot the cascode sits
-about 20 mV inside triode, which the loop bench prints as sat_xm2_worst_v.
+19.7 mV inside triode (loop bench sat_xm2_worst_v, extracted core).
 
 15. Source device in triode
 ---------------------------
 
 The PMOS source device XPS sat 5 mV inside triode at tt and 32 mV at
-fast_cold on the first cut, because its cascode bias diode XP3 (0.15 um by
-40 um) left it only the difference of two Vsg. XP3 is now 80 um long, and
+fast_cold on the first cut (review finding R14 and the loop bench on the
+first-cut schematic), because its cascode bias diode XP3 (0.15 um by 40 um)
+left it only the difference of two Vsg. XP3 is now 80 um long, and
 XPS keeps at least 42 mV over vdss (loop bench, extracted core).
 
 16. Wide Krummenacher devices moved the baseline with leakage

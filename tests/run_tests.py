@@ -242,16 +242,13 @@ def crossings_garbled():
                   CROSSING_VALUES.replace("tt_hot ileak=0,-0.019", "tt ileak=0,-0.019"),
                   CROSSING_VALUES.replace("row,where", "name,where"),
                   CROSSING_VALUES + "enc,tt_hot ileak=10n,150,e rms,schematic\n"]
-    for table in bad_tables:
+    cases = [({"table": table}, f"a garbled table was read: {table.splitlines()[2]!r}")
+             for table in bad_tables]
+    cases += [({"values": values}, f"garbled values were read: {values!r}") for values in bad_values]
+    for files, fault in cases:
         try:
-            crossing_run(table=table)
-            faults.append(f"a garbled table was read: {table.splitlines()[2]!r}")
-        except crossings.CrossingError:
-            pass
-    for values in bad_values:
-        try:
-            crossing_run(values=values)
-            faults.append(f"garbled values were read: {values!r}")
+            crossing_run(**files)
+            faults.append(fault)
         except crossings.CrossingError:
             pass
     return faults

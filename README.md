@@ -85,8 +85,8 @@ nominal rails.
 | Mean threshold after trim | reported | 957 e | trim, tt |
 | Spread of the injected charge | reported | 7.5 e rms | inject, tt |
 
-With the rails moved by 35 mV the cascode XM2 sits about 20 mV inside triode
-at fast_hot. The loop bench prints that case as sat_xm2_worst_v, and the
+With the rails moved by 35 mV the cascode XM2 sits 19.7 mV inside triode at
+fast_hot. The loop bench prints that case as sat_xm2_worst_v, and the
 threshold shift row judges its effect.
 
 The drawn core has a configuration of its own, signoff/islet_core.toml (kind
