@@ -49,6 +49,84 @@ layout-png: layout
 	$(LAYOUT_PYTHON) layout/plot_layout.py
 
 # ------------------------------------------------------------------------------
+# Model and trim logic
+# ------------------------------------------------------------------------------
+# The model benches run the Verilator build of the model's testbench. The
+# kit's cell models bring the trim logic's clock gate.
+
+CELL_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+MODEL_SOURCES := model/islet_model_tb.sv model/islet_model.sv rtl/islet_trim.sv
+
+.PHONY: model
+
+model: build/model/Vislet_model_tb
+
+build/model/Vislet_model_tb: $(MODEL_SOURCES)
+	rm -rf build/model
+	verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style -Wno-SPECIFYIGN \
+	  -CFLAGS -O2 --top-module islet_model_tb -Mdir build/model -j 2 \
+	  $(MODEL_SOURCES) $(CELL_MODELS)/sg13g2_stdcell.v $(CELL_MODELS)/sg13g2_udp.v > /dev/null
+	test -x $@
+
+# The power bench runs the routed logic on the kit's transistor-level cells,
+# with the wire capacitance of its SPEF. The flow takes about two minutes.
+
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+FLOW_RESULTS  := build/flow/results/ihp-sg13g2/islet_trim/base
+FLOW_SOURCES  := rtl/islet_trim.sv $(wildcard flow/*)
+
+.PHONY: trim-netlist
+
+trim-netlist: build/trim/islet_trim.spice
+
+build/trim/islet_trim.spice: $(FLOW_SOURCES)
+	bash flow/flow.sh
+	@mkdir -p build/trim
+	$(PYTHON) flow/spice_netlist.py $(FLOW_RESULTS)/6_final.v $(STDCELL_SPICE) $@ \
+	  $(FLOW_RESULTS)/6_final.spef
+
+# The cosim bench runs the logic in Icarus through d_cosim. The cell models
+# are read as libraries, so only the clock gate is elaborated; Icarus prints a
+# "sorry" line for each specify path of theirs that it ignores.
+
+COSIM_VVP := build/cosim/islet_trim.vvp
+
+.PHONY: cosim
+
+cosim: $(COSIM_VVP)
+
+$(COSIM_VVP): bench/cosim_top.sv rtl/islet_trim.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -Wall -s cosim_top -o $@ bench/cosim_top.sv rtl/islet_trim.sv \
+	  -l $(CELL_MODELS)/sg13g2_stdcell.v -l $(CELL_MODELS)/sg13g2_udp.v
+
+# ------------------------------------------------------------------------------
+# Datasheet plots
+# ------------------------------------------------------------------------------
+# The pulse and noise runs are made here, JOBS at a time. The trim plot reads
+# the 30 samples of the last signoff run of islet.toml, and TRIM_RUN=yes runs
+# them here instead (about 15 minutes on 2 cores). The search plot follows one
+# pixel, 180 e above the injected charge at code 8, through the model's search.
+
+TRIM_RUN ?=
+
+.PHONY: plots plot-tools
+
+plot-tools:
+	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) -c 'import matplotlib'
+
+build/plots/search.csv: build/model/Vislet_model_tb model/typical.par
+	@mkdir -p build/plots
+	printf '1180.1 66\n' > build/plots/search_pixel.txt
+	build/model/Vislet_model_tb +params=model/typical.par +mode=search \
+	  +pixels=build/plots/search_pixel.txt +trace=$@ > build/plots/search.log
+	test -s $@
+
+plots: netlist layout plot-tools build/plots/search.csv
+	$(PYTHON) bench/plots.py -j $(JOBS) $(if $(TRIM_RUN),--trim-run) --search-csv build/plots/search.csv
+
+# ------------------------------------------------------------------------------
 # Demo and tests
 # ------------------------------------------------------------------------------
 
@@ -71,10 +149,10 @@ unit:
 # every configuration runs, and a failure of either fails the target
 CONFIGS := signoff/islet_core.toml signoff/islet.toml
 
-signoff: netlist layout
+signoff: netlist layout model cosim trim-netlist
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: netlist layout unit signoff
+test: netlist layout model cosim trim-netlist unit signoff
 
 clean:
 	rm -rf build

@@ -3,6 +3,9 @@
 * ------------------------------------------------------------------------------
 * Currents leave the bench through 10 Gohm and a 0.5 pF pad, as a
 * periphery current DAC would. ipa is a sink, the others are sources.
+* itdac falls as 1/T (itdac at 27 C), as a periphery VBE/R reference nearly
+* does. The discriminator pair runs in weak inversion, so a fixed current
+* would move its trip by a step that grows as T.
 
 .subckt islet_bias ipa icas ikrum idisc idisc2 itdac
 iipa    ipa    0  0.8u
@@ -10,7 +13,7 @@ iicas   0  icas    0.1u
 iikrum  0  ikrum   {ikrum}
 iidisc  0  idisc   0.25u
 iidisc2 0  idisc2  0.1u
-iitdac  0  itdac   {itdac}
+bitdac  0  itdac   i = {itdac}*300.15/(temper + 273.15)
 rpa     ipa    0  10g
 rcas    icas   0  10g
 rkrum   ikrum  0  10g

@@ -1,4 +1,4 @@
-ISLET power: idle power per channel after a supply ramp
+ISLET power: idle analog power per channel after a supply ramp
 * ------------------------------------------------------------------------------
 * power.sp : AVDD current and bench bias currents, settled
 * ------------------------------------------------------------------------------
@@ -36,7 +36,7 @@ bicas   0 icas i = 0.1u*v(ramp)
 bikrum  0 ikrum i = {ikrum}*v(ramp)
 bidisc  0 idisc i = 0.25u*v(ramp)
 bidisc2 0 idisc2 i = 0.1u*v(ramp)
-bitdac  0 itdac i = {itdac}*v(ramp)
+bitdac  0 itdac i = {itdac}*v(ramp)*300.15/(temper + 273.15)
 rpa     ipa    0  10g
 rcas    icas   0  10g
 rkrum   ikrum  0  10g
@@ -95,22 +95,29 @@ let settle_dev = v(xdut.out) - v(vref) - $op_out_v
 set settle_band = 1e-3
 .include lib/settle.ctl
 
-* a signal still outside the band at the last point never settled
+* a run that stopped early gives no figure, and a signal still outside the
+* band at the last point never settled
 let last_time = time[length(time)-1]
-if $settle_last < last_time
-  let settle_us = 1e6*($settle_last - 1u)
-  print settle_us
+let run_stop = $run_end_s - 1n
+let run_short = last_time lt run_stop
+if run_short
+  echo "no figures: the transient stopped before the end of the run"
 else
-  echo "no settle time: the output is outside 1 mV at the end of the run"
-end
-if $settle_last < $window_end_s
-  meas tran iavdd avg i(vavdd) from=$read_from_s to=$run_end_s
-  meas tran vrail avg v(avdd) from=$read_from_s to=$run_end_s
-  let bias_in = v(biassum)[length(time)-1]
-  let power_uw = 1e6*vrail*(iavdd + bias_in)
-  print power_uw
-else
-  echo "no power figure: the output had not settled within 1 mV by half the run"
+  if $settle_last < last_time
+    let settle_us = 1e6*($settle_last - 1u)
+    print settle_us
+  else
+    echo "no settle time: the output is outside 1 mV at the end of the run"
+  end
+  if $settle_last < $window_end_s
+    meas tran iavdd avg i(vavdd) from=$read_from_s to=$run_end_s
+    meas tran vrail avg v(avdd) from=$read_from_s to=$run_end_s
+    let bias_in = v(biassum)[length(time)-1]
+    let analog_uw = 1e6*vrail*(iavdd + bias_in)
+    print analog_uw
+  else
+    echo "no power figure: the output had not settled within 1 mV by half the run"
+  end
 end
 .endc
 .end

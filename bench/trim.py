@@ -1,64 +1,23 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# trim.py : trim bench, nominal references then one sample
+# trim.py : trim bench, the logic's code applied on transistors
 # ==============================================================================
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
-BENCH = Path(__file__).resolve().parent
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
-FAILED = re.compile(r"(?m)^(Error|error:|ERROR|FATAL)")
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from model import model_parameters  # noqa: E402
+from runs import (BENCH, BenchError, figures, nominal_header, run_model, searched,  # noqa: E402
+                  simulate, write_parameters)
 
 
-class BenchError(Exception):
-    pass
-
-
-def nominal_header(text):
-    """The header with each mismatch library section replaced by its nominal one."""
-    lines = []
-    for line in text.splitlines():
-        if "mismatch" in line.lower():
-            match = re.fullmatch(r"(\s*\.lib\s+\S+\s+)(\w+)_mismatch\s*", line, re.IGNORECASE)
-            if match is None:
-                raise BenchError(f"no nominal form for the header line: {line.strip()}")
-            line = match.group(1) + match.group(2)
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
-def figures(text, names, required=False):
-    """{name: value} of the lines 'name = number' that ngspice printed."""
-    found = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(.*?)\s*", line)
-        if match is None or match.group(1) not in names:
-            continue
-        name, given = match.groups()
-        if NUMBER.fullmatch(given) is None:
-            raise BenchError(f"{name} is printed as {given!r}, not a number")
-        if name in found:
-            raise BenchError(f"{name} is printed twice")
-        found[name] = float(given)
-    missing = [name for name in names if name not in found]
-    if required and missing:
-        raise BenchError("not printed: " + ", ".join(missing))
-    return found
-
-
-def simulate(deck, log):
-    """Runs one deck in the run folder and returns what ngspice printed."""
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=os.environ["SIGNOFF_DIR"],
-                         capture_output=True, text=True)
-    text = run.stdout + run.stderr
-    log.write_text(text)
-    if run.returncode != 0 or FAILED.search(text):
-        raise BenchError(f"ngspice failed on {deck.name}, see {log}")
-    return text
+def threshold(work, code, name):
+    """Trip charge of a sensor hit on this sample at one code, in electrons."""
+    (work / "code.spice").write_text(f".param code={code}\n")
+    text = simulate(BENCH / "trim.sp", work / f"{name}.log", work)
+    return figures(text, ["threshold_e"], required=True)["threshold_e"]
 
 
 def main():
@@ -67,7 +26,7 @@ def main():
 
     # references without mismatch
     (work / "nominal_header.spice").write_text(nominal_header(header))
-    text = simulate(BENCH / "trim_references.sp", work / "references.log")
+    text = simulate(BENCH / "trim_references.sp", work / "references.log", work)
     references = figures(text, ["vref_v", "dvth_v"], required=True)
     vref = references["vref_v"]
     vth = vref + references["dvth_v"]
@@ -75,11 +34,25 @@ def main():
     print(f"vref_v = {vref!r}")
     print(f"vth_v = {vth!r}")
 
-    # the sample
-    text = simulate(BENCH / "trim.sp", work / "sample.log")
-    values = figures(text, ["raw_e", "code", "trimmed_e"])
-    for name, value in values.items():
-        print(f"{name} = {value:.10g}")
+    # the sample: raw threshold and the model's parameters
+    raw_e = threshold(work, 8, "raw")
+    values, channel, step_e = model_parameters(work, "10n")
+    write_parameters(work / "model.par", values)
+    print(f"raw_e = {raw_e:.6g}")
+    print(f"step_e = {step_e:.6g}")
+    print(f"inject_e = {channel['charge_e']:.6g}")
+
+    # islet_trim against the noisy model of this sample
+    (work / "pixels.txt").write_text(f"{raw_e:.3f} {step_e:.6g}\n")
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    text = run_model(work, "search", work / "search.log", f"+params={work / 'model.par'}",
+                     f"+pixels={work / 'pixels.txt'}", f"+seed={seed}")
+    _, failures, codes = searched(text, channel["charge_e"])
+    print(f"code = {codes[0]}")
+    print(f"model_failures = {failures}")
+
+    # the code as pins on the same sample
+    print(f"trimmed_e = {threshold(work, codes[0], 'trimmed'):.6g}")
     return 0
 
 

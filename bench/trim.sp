@@ -1,21 +1,18 @@
-ISLET trim: raw and trimmed threshold of one mismatch sample
+ISLET trim: threshold of one mismatch sample at one code
 * ------------------------------------------------------------------------------
-* trim.sp : threshold before and after the code search
+* trim.sp : trip charge of a sensor hit at the code of the run
 * ------------------------------------------------------------------------------
-* Run by trim.py after trim_references.sp. VREF and VTH are one fixed setting
-* for every sample, as on a chip, taken from the bench generator on a run
-* without mismatch with VTH at 1000 e for code 8.
-* The raw threshold is taken at code 8. The code is then found by a
-* successive approximation from the MSB, keeping a bit when a 1000 e hit
-* still fires, since a higher code raises the threshold, and applied as pins.
-* A pixel whose hit is already high before the injection counts as firing,
-* as its threshold then sits inside the hysteresis above the baseline.
+* Run by trim.py after trim_references.sp, once at code 8 for the raw
+* threshold and once at the code that islet_trim found. VREF and VTH are one
+* fixed setting for every sample, as on a chip, taken from the bench generator
+* on a run without mismatch with VTH at 1000 e for code 8.
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $SIGNOFF_DIR/references.spice
+.include $SIGNOFF_DIR/code.spice
 
-.param ileak=10n qhit=0 thit=60n dvth=0 vref_offset=0 code=8
+.param ileak=10n qhit=0 thit=60n dvth=0 vref_offset=0
 .param ikrum=10n itdac=24n dsh=0 injon=0 tinj=1 vcal=0.2
 .param ripple=0 tripple=1 sensor_ac=0
 .include ../netlist/islet_channel.spice
@@ -58,35 +55,9 @@ set bis_lo = 100
 set bis_hi = 1900
 set bis_steps = 8
 
-* raw threshold at code 8
 .include lib/bisect.ctl
 if $bis_ok = 1
-  echo "raw_e = $bis_value"
-end
-
-* code search
-set trim_code = 0
-set trial_param = qhit
-set trial_value = 1000
-foreach weight 8 4 2 1
-  let try = $trim_code + $weight
-  set try_code = "$&try"
-  alterparam code = $try_code
-  .include lib/trial.ctl
-  if $trial_valid = 0
-    set trial_fired = 1
-  end
-  if $trial_fired = 1
-    set trim_code = $try_code
-  end
-end
-echo "code = $trim_code"
-
-* trimmed threshold
-alterparam code = $trim_code
-.include lib/bisect.ctl
-if $bis_ok = 1
-  echo "trimmed_e = $bis_value"
+  echo "threshold_e = $bis_value"
 end
 .endc
 .end

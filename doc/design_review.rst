@@ -76,14 +76,16 @@ bring the cover where it does not exist yet.
      - The trim logic on a free-running clock draws about 36 uW.
      - medium
      - Clock gating with sg13g2_lgcp_1 outside a search.
-     - Later: the power bench adds the synthesised logic when the trim logic
-       lands. Today the power row counts AVDD and every bias current.
+     - Row power: the power bench adds the routed logic on the kit's
+       transistor-level cells, idle with its clock gated and the clock
+       running, 0.78 uW at tt (power bench, logic_uw).
    * - R7
      - A linear model misses the leakage-dependent tau_f and the pair's
        chord; model_gain fails at 10 nA.
      - medium
      - Model with the pair as a tanh, parameters from block simulations.
-     - Later: the model bench (row model_gain, pending).
+     - Row model_gain at every corner and both leakages (model bench), with
+       the Krummenacher parameters from block runs at the row's leakage.
    * - R8
      - The raw spread was 205 to 220 e, and a 935 e DAC range clips one
        pixel in forty.
@@ -117,8 +119,8 @@ bring the cover where it does not exist yet.
        injections of 1000 e at 1 us with a 500 ns strobe. The plate's return
        injects the opposite charge, so the baseline before the last injection
        lies 0.57 mV above that before the first (0.34 mV on the first-cut
-       schematic), and all 64 fire. Later: the
-       model bench sar_failures with the slow loop in the model.
+       schematic), and all 64 fire. Row trim_converges (model bench),
+       whose model carries the slow loop.
 
 2. Cases of the second review
 -----------------------------
@@ -252,8 +254,9 @@ core extracted and the other cells on the schematic, unless named otherwise.
    * - R19
      - A lag-free Krummenacher return in the model reads the gain low.
      - high
-     - A first-order lag in the model.
-     - Later: row model_gain, with the model.
+     - A first-order lag in the model, fitted at each corner to the input's
+       answer to a step on fb (29 to 32 ns).
+     - Row model_gain at every corner and both leakages.
    * - R20
      - The slow-node capacitor on AGND cannot fail the ripple row.
      - high
@@ -262,6 +265,64 @@ core extracted and the other cells on the schematic, unless named otherwise.
    * - R21
      - The trim budget leaves out the search's own noise.
      - medium
-     - 256 injections for the two low bits.
-     - Later: the trim bench with codes from the search against the noisy
-       model.
+     - 256 injections for the two low bits, then a rounding step (R24).
+     - Row dispersion: the trim bench applies on transistors the code that
+       islet_trim finds against the noisy model of each sample.
+
+4. Findings of the model and the trim logic
+-------------------------------------------
+
+The model and the logic were run against the specification's rows before
+they landed. The table keeps what those runs showed and what covers it.
+Figures are from `signoff sim` of the model bench at the five corners, with
+the core extracted, unless named otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - With Cf as its only feedback the model crested 18 % low at tt.
+     - high
+     - The Krummenacher's feedthrough from fb to the input, -1.8 fF at tt,
+       taken from the block run and put in the model's input node.
+     - Row model_gain (1.0 to 3.9 %).
+   * - R23
+     - A first-order noise process crossed the trip too often, so half
+       occupancy lay 120 e below the trip.
+     - medium
+     - Noise through two equal lags, its correlation time that of the pulse.
+     - Test model_threshold_known (tests/run_tests.py) bounds the offset
+       between the noiseless and the half-occupancy threshold.
+   * - R24
+     - The four bits leave the threshold up to a step below the charge, and
+       decision noise failed 17 to 25 of 200 pixels a corner.
+     - high
+     - A rounding step measures the next code and keeps the one nearer half
+       occupancy; 128 injections for the two high bits.
+     - Row trim_converges at every corner; the logic bench's check of the
+       injections in a search.
+   * - R25
+     - A fixed itdac gave a 51 e step at slow_cold, and pixels beyond the
+       DAC's range failed.
+     - high
+     - itdac from the bench falls as 1/T.
+     - Row trim_converges; the model bench prints step_e at each corner.
+   * - R26
+     - A search whose keep rule is inverted must not pass.
+     - medium
+     - The logic bench checks each pixel's code against its charge.
+     - Fault fault_keep_rule on row logic_bench. Its first run showed the
+       check comparing a threshold with itself, which was mended before
+       landing.
+   * - R27
+     - A Cinj drawn at half its size must move a figure of the model.
+     - high
+     - The model bench compares the injected charge that it takes into the
+       model with Cinj (vcal_hi - vcal_lo) of the drawn size at the corner.
+     - Fault fault_cinj_half on the own row inject_model (at most 15 %).

@@ -198,3 +198,60 @@ for 1 ms (`optran`), starts the solve from the comparator's idle state
 deck at the five corners and three crossings, on the resized netlist and on
 a variant with a smaller Cf, and 20 mismatch samples of a threshold
 bisection) no op then failed (ngspice on scratch netlists, outside signoff).
+
+18. The model read the gain 18 % low with Cf as its only feedback
+-----------------------------------------------------------------
+
+A first model with the block runs' Cf (5.6 fF), amplifier and lagged
+Krummenacher return crested at 122 mV/fC at tt, against 148.6 mV/fC on the
+channel (prototype of the model equations in Python, outside signoff). The
+block run that drives fb shows why. At 100 MHz the input moves by 3.8 fF of
+fb's charge, not 5.6 fF, so the Krummenacher carries about -1.8 fF from fb
+to the input besides Cf. The model now takes that feedthrough (c_x) from the
+same run, and its gain lies within 1.0 to 3.9 % of the channel's at every
+corner and both leakages (model bench).
+
+19. Rough noise crossed the trip too often
+------------------------------------------
+
+With the model's noise as a first-order random process, half of the
+injections of a 1000 e trip fired at 880 e (tt, 400 injections a point).
+Such a process has no derivative, so it crosses a level many times near the
+pulse's top. Shaped noise is smooth. The noise now passes through two equal
+lags, whose correlation time is that of the model's own pulse, and the
+half-occupancy point lies about 34 e below the noiseless trip at tt.
+
+20. The four-bit search left pixels more than a step from the charge
+--------------------------------------------------------------------
+
+Keeping a bit while more than half of the injections hit leaves the
+threshold up to one step below the charge, and the decision noise of 64 or
+256 injections carries pixels past that step. In the model bench, 17 to 25
+of 200 pixels a corner failed. The logic now measures the code next to its
+result as well and keeps the one whose occupancy lies nearer half, which
+puts the threshold within half a step of the charge and mends a wrong last
+bit. One pixel at fast_hot still failed after a wrong first bit, so the two
+high bits take 128 injections (was 64), and the search takes 1024 injections
+at 1 us.
+
+21. The DAC step shrank at the cold corners
+-------------------------------------------
+
+With a fixed itdac the DAC step was 51 e at slow_cold and 80 e at fast_hot
+(model bench). The discriminator pair runs in weak inversion, so its gm
+falls as 1/T and a fixed current moves its trip by a step that grows as T.
+At slow_cold the range above code 8 (7 steps) was 357 e, 2.5 times the raw
+spread, and 3 of 200 pixels ended at code 15 more than a step from the
+charge. A current proportional to T, tried first, made it worse (43 e at
+slow_cold). The bench's itdac now falls as 1/T, as a VBE/R reference nearly
+does, and the step lies between 60 and 71 e at every corner.
+
+22. The model bench's own threshold estimate failed a pixel
+-----------------------------------------------------------
+
+Each pixel's half-occupancy threshold was first found by a bisection of 200
+injections a step, whose own error of 10 to 30 e failed one pixel at
+fast_cold. The offset between the half-occupancy and the noiseless
+threshold is set by the noise and the pulse, and is the same for every
+pixel. It is now measured once a run, with 2000 injections a step, and taken
+off each pixel's noiseless threshold.

@@ -7,6 +7,7 @@ checks the trim bench's own script on known, garbled and missing input."""
 
 import functools
 import importlib.util
+import math
 import os
 import re
 import shutil
@@ -294,6 +295,207 @@ def crossings_netlist_note():
     return faults
 
 
+# ------------------------------------------------------------------------------
+# Model bench measurements
+# ------------------------------------------------------------------------------
+
+def runs_raises(function, *args, **keywords):
+    runs = load_script("runs")
+    try:
+        getattr(runs, function)(*args, **keywords)
+    except runs.BenchError:
+        return True
+    return False
+
+
+def step_trace(rate, tau, curve, jump=45e-6, step_at=10.5e-9):
+    """The answer that step_fit assumes, sampled every 2 ns to 700 ns."""
+    times, values = [], []
+    for index in range(351):
+        time = index * 2e-9
+        after = max(time - step_at, 0.0)
+        settled = 1.0 - math.exp(-after / tau)
+        value = 0.0 if time < step_at else (jump + rate * (after - tau * settled)
+                                            + curve * (after * after / 2 - tau * after
+                                                       + tau * tau * settled))
+        times.append(time)
+        values.append(value)
+    return times, values
+
+
+def model_step_known():
+    runs = load_script("runs")
+    faults = []
+    for rate, tau, curve in [(700.0, 30e-9, 1.8e8), (350.0, 60e-9, 0.0)]:
+        times, values = step_trace(rate, tau, curve)
+        found = runs.step_fit(times, values, 10.5e-9, 5e-9, 650e-9)
+        if abs(found[0] / rate - 1) > 0.02 or abs(found[1] / tau - 1) > 0.05:
+            faults.append(f"rate {rate} and lag {tau} read as {found[0]:.4g} and {found[1]:.4g}")
+        if abs(found[2] - curve) > 0.05 * 1.8e8:
+            faults.append(f"slow term {curve} read as {found[2]:.4g}")
+    times, values = step_trace(700.0, 30e-9, 0.0)
+    if not runs_raises("step_fit", times, [0.0] * len(times), 10.5e-9, 5e-9, 650e-9):
+        faults.append("a flat trace gave a lag")
+    if not runs_raises("step_fit", times[:5], values[:5], 10.5e-9, 5e-9, 650e-9):
+        faults.append("five points gave a fit")
+    return faults
+
+
+def model_slope_known():
+    runs = load_script("runs")
+    times = [index * 1e-9 for index in range(300)]
+    faults = []
+    for rising in (3.0e4, -1.5e4):
+        found = runs.slope(times, [0.2 + rising * time for time in times], 60e-9, 160e-9)
+        if abs(found / rising - 1) > 1e-6:
+            faults.append(f"slope {rising} read as {found}")
+    if not runs_raises("slope", times, times, 500e-9, 600e-9):
+        faults.append("a window without points gave a slope")
+    return faults
+
+
+def model_table_garbled():
+    runs = load_script("runs")
+    faults = []
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "step.txt"
+        good = "".join(f" {index * 1e-9:.4e}  {0.5 + index * 1e-6:.6e} \n" for index in range(20))
+        path.write_text(good)
+        times, values = runs.table(path)
+        if len(times) != 20 or abs(values[3] - 0.500003) > 1e-9:
+            faults.append("a clean table was misread")
+        for text in [good + " 2.1e-8 nan\n", good.replace("e-09", "e-0x", 1), " 0 0.5\n"]:
+            path.write_text(text)
+            if not runs_raises("table", path):
+                faults.append(f"a garbled table was read: {text[-30:]!r}")
+        if not runs_raises("table", Path(folder) / "absent.txt"):
+            faults.append("a missing table was read")
+    return faults
+
+
+def search_output(rows):
+    lines = [f"pixel {index} thr8_e {thr:.3f} step_e {step:.3f} code {code} "
+             f"final_e {final + 40:.3f} half_e {final:.3f}"
+             for index, (thr, step, code, final) in enumerate(rows)]
+    return "\n".join(lines + [f"pixels = {len(rows)}"]) + "\n"
+
+
+def model_searched_known():
+    runs = load_script("runs")
+    faults = []
+    inside = (1000.0, 66.0, 8, 1040.0)
+    high = (900.0, 66.0, 10, 1070.0)
+    low = (1100.0, 50.0, 6, 945.0)
+    for order in ([inside, high, low], [low, inside, high], [high, low, inside]):
+        pixels, failures, codes = runs.searched(search_output(order), 1000.0)
+        if (pixels, failures) != (3, 2):
+            faults.append(f"{pixels} pixels and {failures} failures, 3 and 2 expected")
+        if sorted(codes) != [6, 8, 10]:
+            faults.append(f"codes {codes}")
+    text = search_output([inside, high])
+    for garbled in [text.replace("half_e 1040.000", "half_e nan"),
+                    text.replace("pixels = 2", "pixels = 3"),
+                    text.replace("code 8", "code eight"),
+                    text.replace("pixels = 2\n", "")]:
+        if not runs_raises("searched", garbled, 1000.0):
+            faults.append(f"garbled search output was read: {garbled!r}")
+    return faults
+
+
+BLOCKS = {"c_total": 175e-15, "c_f": 5.6e-15, "gain_re": -100.0, "gain_im": 20.0,
+          "c_fb_total": 62e-15, "in_re": 0.022, "y_out": 1.2e-6, "c_out_own": 26e-15,
+          "baseline_v": 0.43, "fire_0": 0.439, "fire_8": 0.4265, "fire_15": 0.4154,
+          "release_8": 0.4309}
+
+
+def model_blocks_known():
+    runs = load_script("runs")
+    faults = []
+    with tempfile.TemporaryDirectory() as folder:
+        work = Path(folder)
+        for name, (rate, tau, curve) in {"step_small.txt": (700.0, 30e-9, 1.8e8),
+                                         "step_large.txt": (3.0e4, 30e-9, 0.0)}.items():
+            times, values = step_trace(rate, tau, curve)
+            (work / name).write_text("".join(f" {t:.6e}  {v:.9e}\n" for t, v in zip(times, values)))
+        found, trip = runs.block_parameters(BLOCKS, work)
+        expected = {"c_in": 169.4e-15, "c_f": 5.6e-15, "c_x": -1.75e-15,
+                    "g_m": 100.0 * 1.2e-6 + 20.0 * 2 * math.pi * 1e6 * 26e-15,
+                    "r_out": 1 / 1.2e-6, "g_k": 700.0 * 175e-15 / 2e-3, "tau_k": 30e-9,
+                    "i_half": 3.0e4 * 175e-15, "omega_slow": 1.8e8 / 700.0}
+        for name, value in expected.items():
+            if abs(found[name] / value - 1) > 0.03:
+                faults.append(f"{name} = {found[name]:.4g}, {value:.4g} expected")
+        if abs(trip["step_v"] - (0.439 - 0.4154) / 15) > 1e-6:
+            faults.append(f"DAC step {trip['step_v']:.4g} V")
+        if abs(trip["hyst_v"] - (0.4309 - 0.4265)) > 1e-6:
+            faults.append(f"hysteresis {trip['hyst_v']:.4g} V")
+        swapped = dict(BLOCKS, fire_0=BLOCKS["fire_15"], fire_15=BLOCKS["fire_0"])
+        if not runs_raises("block_parameters", swapped, work):
+            faults.append("a DAC whose trip falls with the code was passed")
+        if not runs_raises("block_parameters", dict(BLOCKS, release_8=0.42), work):
+            faults.append("a release above the trip was passed")
+        (work / "step_small.txt").unlink()
+        if not runs_raises("block_parameters", BLOCKS, work):
+            faults.append("a missing step trace was passed")
+    return faults
+
+
+def model_threshold_known():
+    """The model's noiseless threshold at the searched code, from its own
+    testbench, against thr8 + (code - 8) step, so a swapped DAC sign or a
+    doubled step shows."""
+    binary = load_script("runs").MODEL_BINARY
+    if not binary.exists():
+        return [f"no model build at {binary}"]
+    faults = []
+    with tempfile.TemporaryDirectory() as folder:
+        work = Path(folder)
+        (work / "pixels.txt").write_text("1180 66\n840 50\n")
+        run = subprocess.run([str(binary), f"+params={CASES / 'model_typical.par'}", "+mode=search",
+                              f"+pixels={work / 'pixels.txt'}", "+seed=5"],
+                             capture_output=True, text=True, timeout=300)
+        found = re.findall(r"pixel \d+ thr8_e (\S+) step_e (\S+) code (\d+) final_e (\S+) half_e (\S+)",
+                           run.stdout)
+        if run.returncode != 0 or len(found) != 2:
+            return [f"the search run failed: {run.stdout[-300:]!r}"]
+        for thr8, step, code, final, half in found:
+            linear = float(thr8) + (int(code) - 8) * float(step)
+            if abs(float(final) - linear) > 0.03 * float(step) + 15:
+                faults.append(f"code {code} of a {thr8} e pixel leaves {final} e, not {linear:.1f} e")
+            if not 0 < float(final) - float(half) < 100:
+                faults.append(f"half occupancy at {half} e against {final} e without noise")
+            if abs(float(half) - 1000.1) > float(step):
+                faults.append(f"a {thr8} e pixel ends {half} e from 1000.1 e")
+        (work / "bad.par").write_text((CASES / "model_typical.par").read_text().replace("g_k", "g_kk"))
+        run = subprocess.run([str(binary), f"+params={work / 'bad.par'}", "+mode=gain"],
+                             capture_output=True, text=True, timeout=60)
+        if run.returncode == 0:
+            faults.append("an unknown parameter name ran")
+        (work / "pixels.txt").write_text("1180 sixty\n")
+        run = subprocess.run([str(binary), f"+params={CASES / 'model_typical.par'}", "+mode=search",
+                              f"+pixels={work / 'pixels.txt'}"], capture_output=True, text=True, timeout=60)
+        if run.returncode == 0:
+            faults.append("a garbled pixel line ran")
+    return faults
+
+
+def model_compose_parameters():
+    runs = load_script("runs")
+    faults = []
+    with tempfile.TemporaryDirectory() as folder:
+        deck = Path(folder) / "deck.sp"
+        deck.write_text("title\n.param ileak=10n qhit=1616\n.include channel.spice\n.end\n")
+        text = runs.compose(deck, folder, "out.sp", ileak="0").read_text()
+        if ".param ileak=0 qhit=1616" not in text or f".include {runs.BENCH / 'channel.spice'}" not in text:
+            faults.append(f"composed deck: {text!r}")
+        if not text.startswith("title\n.include $SIGNOFF_HEADER\n"):
+            faults.append("the composed deck lost its title or header")
+        if not runs_raises("compose", deck, folder, "out.sp", ikrum="5n"):
+            faults.append("a parameter the deck lacks was accepted")
+    return faults
+
+
+
 SCRIPT_CASES = {
     "trim_figures_known":             trim_figures_known,
     "trim_figures_garbled":           trim_figures_garbled,
@@ -304,6 +506,13 @@ SCRIPT_CASES = {
     "crossings_garbled":              crossings_garbled,
     "crossings_missing":              crossings_missing,
     "crossings_netlist_note":         crossings_netlist_note,
+    "model_step_known":               model_step_known,
+    "model_slope_known":              model_slope_known,
+    "model_table_garbled":            model_table_garbled,
+    "model_searched_known":           model_searched_known,
+    "model_blocks_known":             model_blocks_known,
+    "model_threshold_known":          model_threshold_known,
+    "model_compose_parameters":       model_compose_parameters,
 }
 
 

@@ -1,0 +1,85 @@
+ISLET cosim search: 1000 e threshold and the code of a deck search
+* ------------------------------------------------------------------------------
+* cosim_search.sp : VTH at code 8, then the code by bisection in the deck
+* ------------------------------------------------------------------------------
+* Run by cosim.py ahead of cosim.sp, which reuses dvth_v. VTH is set with a
+* 1000 e sensor hit at code 8, as in trim_references.sp. The code is then
+* searched from the MSB with one injection a trial through the channel's
+* own injector, keeping a bit when hit fires, since a higher code raises
+* the threshold. A void trial ends the search with no code printed.
+
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+
+.param ileak=10n qhit=0 thit=60n dvth=0.03 vref_offset=-0.045 code=8
+.param ikrum=10n itdac=24n dsh=0 injon=0 tinj=60n
+.param vcal_lo=0.2 vcal_step=0.0685
+.param ripple=0 tripple=1 sensor_ac=0
+.include cosim_channel.sp
+xpins   code0 code1 code2 code3 inj islet_pins
+.options method=gear reltol=1e-4
+.save v(hit) v(avdd) v(agnd) v(xdut.out) v(vref)
+
+.control
+set num_threads=1
+
+.include lib/solver.ctl
+
+set trial_step = "0.5n 320n 0 1n"
+set edge_from = 50n
+set edge_to = 320n
+
+* baseline and VREF
+tran 0.5n 55n 0 1n
+let outv = v(xdut.out) - v(vref)
+let base = outv[length(outv)-1]
+let vref_now = v(vref)
+let vref_end = vref_now[length(vref_now)-1]
+set base_v = "$&base"
+set vref_v = "$&vref_end"
+destroy $curplot
+
+* VTH for 1000 e at code 8, upward from the baseline
+alterparam qhit = 1000
+let lo = $base_v + 4e-3
+let hi = $base_v + 41e-3
+set bis_lo = "$&lo"
+set bis_hi = "$&hi"
+set bis_param = dvth
+set bis_steps = 8
+.include lib/bisect.ctl
+
+if $bis_ok = 1
+  echo "vref_v = $vref_v"
+  echo "dvth_v = $bis_value"
+
+  * code search, one injection a trial
+  alterparam dvth = $bis_value
+  alterparam qhit = 0
+  alterparam injon = 1
+  set trial_param = code
+  set search_code = 0
+  set search_void = 0
+  foreach weight 8 4 2 1
+    if $search_void = 0
+      let try = $search_code + $weight
+      set trial_value = "$&try"
+      .include lib/trial.ctl
+      if $trial_valid = 0
+        set search_void = 1
+      end
+      if $trial_fired = 1
+        set search_code = $trial_value
+      end
+    end
+  end
+  if $search_void = 0
+    echo "code_deck = $search_code"
+  else
+    echo "void trial at code $trial_value: no deck code"
+  end
+else
+  echo "no threshold: the window does not bracket the 1000 e trip point"
+end
+.endc
+.end

@@ -1,0 +1,109 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# model.py : model bench, parameters from block runs, gain and search
+# ==============================================================================
+
+import os
+import random
+import sys
+import zlib
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from runs import (BENCH, BLOCK_FIGURES, Q_E, BenchError, block_parameters, compose,  # noqa: E402
+                  figures, run_model, searched, simulate, write_parameters)
+
+# Pixel offsets follow the raw threshold spread, 142.3 e rms over 30 samples
+# in the trim bench of signoff run signoff/islet.toml on the extracted core.
+RAW_SPREAD_E = 142.3
+PIXELS = 200
+PIXEL_SEED = 7
+VCAL_STEP = 0.0685
+DEFAULT_LEAKAGE = "10n"
+
+
+def channel_figures(work, leakage):
+    """Gain, ENC and injected charge of the channel, by the pulse, noise and
+    inject benches' own decks at this corner."""
+    pulse = compose(BENCH / "pulse.sp", work, "pulse.sp", ileak=leakage)
+    found = figures(simulate(pulse, work / "pulse.log", work), ["gain_mv_fc"], required=True)
+    noise = compose(BENCH / "noise.sp", work, "noise.sp", ileak=leakage)
+    found |= figures(simulate(noise, work / "noise.log", work), ["enc_e"], required=True)
+    inject = compose(BENCH / "inject.sp", work, "inject.sp")
+    found |= figures(simulate(inject, work / "inject.log", work), ["charge_e"], required=True)
+    return found
+
+
+def model_parameters(work, leakage):
+    """Every parameter of islet_model at this corner and leakage, with the
+    channel's gain and the DAC step in electrons."""
+    text = simulate(BENCH / "model_blocks.sp", work / "blocks.log", work)
+    blocks = figures(text, BLOCK_FIGURES, required=True)
+    values, trip = block_parameters(blocks, work)
+    channel = channel_figures(work, leakage)
+    per_electron_v = channel["gain_mv_fc"] * 1e-3 * Q_E * 1e15
+    values |= {
+        "enc_e":     channel["enc_e"],
+        "hyst_e":    trip["hyst_v"] / per_electron_v,
+        "q_inj_e":   channel["charge_e"],
+        "q_pulse_e": 1616.0,
+    }
+    return values, channel, trip["step_v"] / per_electron_v
+
+
+def main():
+    work = Path(os.environ["SIGNOFF_DIR"])
+    given = os.environ.get("SIGNOFF_ILEAK")
+    leakage = given or DEFAULT_LEAKAGE
+
+    values, channel, step_e = model_parameters(work, leakage)
+    write_parameters(work / "model.par", values)
+    for name in ("c_in", "c_f", "c_x", "c_out", "g_m", "r_out", "i_half", "g_k", "tau_k",
+                 "omega_slow", "hyst_e"):
+        print(f"{name} = {values[name]:.6g}")
+    print(f"step_e = {step_e:.6g}")
+
+    # gain of the model against the channel's
+    text = run_model(work, "gain", work / "gain.log", f"+params={work / 'model.par'}")
+    model_gain = figures(text, ["gain_mv_fc"], required=True)["gain_mv_fc"]
+    error = 100 * abs(model_gain - channel["gain_mv_fc"]) / channel["gain_mv_fc"]
+    print(f"model_gain_mv_fc = {model_gain:.6g}")
+    print(f"channel_gain_mv_fc = {channel['gain_mv_fc']:.6g}")
+    print(f"gain_error_pct = {error:.6g}")
+    if given:
+        return 0
+
+    # Injected charge against the drawn Cinj at this corner. The runs at a
+    # given leakage stop above: the search and this charge do not depend on
+    # the row's leakage, and run once a corner at the bench's 10 nA.
+    text = simulate(BENCH / "model_cinj.sp", work / "cinj.log", work)
+    c_inj = figures(text, ["c_inj"], required=True)["c_inj"]
+    expected_e = c_inj * VCAL_STEP / Q_E
+    print(f"inject_e = {channel['charge_e']:.6g}")
+    print(f"inject_expected_e = {expected_e:.6g}")
+    print(f"inject_error_pct = {100 * abs(channel['charge_e'] - expected_e) / expected_e:.6g}")
+
+    # Search over pixels whose thresholds spread as the raw thresholds do,
+    # about the injected charge at code 8: the global VTH is set by a
+    # threshold scan with the injector before the pixels are trimmed.
+    draw = random.Random(PIXEL_SEED)
+    centre_e = channel["charge_e"]
+    lines = [f"{centre_e + draw.gauss(0.0, RAW_SPREAD_E):.3f} {step_e:.6g}\n" for _ in range(PIXELS)]
+    (work / "pixels.txt").write_text("".join(lines))
+    seed = zlib.crc32(os.environ.get("SIGNOFF_CORNER", "").encode()) % 1000 + 1
+    text = run_model(work, "search", work / "search.log", f"+params={work / 'model.par'}",
+                     f"+pixels={work / 'pixels.txt'}", f"+seed={seed}")
+    pixels, failures, codes = searched(text, channel["charge_e"])
+    print(f"pixels = {pixels}")
+    print(f"code_low = {min(codes)}")
+    print(f"code_high = {max(codes)}")
+    print(f"sar_failures = {failures}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, KeyError, OSError) as fault:
+        print(f"model bench stopped: {fault}", file=sys.stderr)
+        sys.exit(1)

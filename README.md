@@ -98,15 +98,19 @@ doc/islet_core_layout.png shows it. The two planted faults of this stage
 are caught: a swapped connection in the Krummenacher pair's array by LVS, and
 the load-gate capacitor returned to AGND by the ripple row.
 
-The trim bench derives VREF and VTH as the hits bench does, on a run with
-the kit's nominal libraries, and then finds each sample's code by a
-successive approximation in its deck, with the same VREF and VTH for every
-sample. The real-number model, the trim logic and its flow are not written
-yet, so their rows stand open in signoff/pending, which CI prints. The runs
-at the crossings of the supply, temperature and passive ranges are in
-doc/crossings.rst, design failures met so far in doc/failures.rst, the
-attempts at the 1 nA ENC row in doc/attempts/, and the review findings with
-the tests that cover them in doc/design_review.rst.
+The trim logic islet_trim (rtl/islet_trim.sv) searches each pixel's code
+with repeated injections, and the real-number model islet_model
+(model/islet_model.sv) stands in for the channel in that search. The model
+takes its parameters at each corner from block runs of the transistors
+(bench model), and its gain is compared with the channel's. The trim bench
+applies on transistors the code that the logic finds against each mismatch
+sample's noisy model, the cosim bench runs the logic in ngspice's d_cosim on
+the transistor channel at every corner, and the flow bench takes the logic
+through the stock OpenROAD flow. doc/datasheet.rst holds the datasheet. The
+runs at the crossings of the supply, temperature and passive ranges are in
+doc/crossings.rst, design failures in doc/failures.rst, the attempts at the
+1 nA ENC row in doc/attempts/, and the review findings with the tests that
+cover them in doc/design_review.rst.
 
 ## 2. Using it
 
@@ -119,9 +123,15 @@ These commands serve.
 | `make layout` | draws the core in Magic into build/layout (`make layout-png` also writes doc/islet_core_layout.png) |
 | `make crossings` | runs the benches at the crossings outside CI and writes doc/crossings.rst (`JOBS=N` sets the cores) |
 | `make train` | 64 injections of 1000 e at 1 us on transistors at tt, outside CI |
+| `make model` | builds the model's testbench with Verilator (build/model) |
+| `make cosim` | compiles the trim logic for d_cosim with Icarus (build/cosim) |
+| `make trim-netlist` | runs the OpenROAD flow on the trim logic and writes its transistor-level netlist (build/trim) |
+| `make plots` | runs the pulse and noise plots, reads the last signoff run, and writes doc/plots (installs matplotlib with pip) |
 
 `make test` is what CI runs, through .ci/run, in about 12 minutes on 8 cores.
-It needs ngspice, xschem, Magic, the IHP SG13G2 kit under PDK_ROOT and
+It needs ngspice, xschem, Magic, netgen, Icarus Verilog, Verilator, the
+OpenROAD flow scripts under FLOW_HOME (with OpenROAD and Yosys), the IHP
+SG13G2 kit under PDK_ROOT and
 `signoff`, the project's sign-off command, which is installed on the machine
 and is not part of this repository. Only a last line of SIGNOFF PASS from
 `signoff` is a sign-off; SIGNOFF OPEN means that every failing item is on the
@@ -145,7 +155,10 @@ the core is drawn by a Magic script.
 | netlist/islet_core.spice | preamp, Krummenacher and pair, the drawn block |
 | netlist/islet_channel.spice | the whole channel with wire loads between the blocks |
 | layout/ | the Magic script of the core and the script of its picture |
-| bench/ | sensor model, bias and VREF generator, decks, the trim and crossing scripts, routines in bench/lib |
+| rtl/islet_trim.sv | the trim search, synthesisable SystemVerilog |
+| model/ | the real-number model, its testbench (gain, search, self-check) and the reset test |
+| flow/ | the OpenROAD flow script, its settings and constraints, and the netlist writer for the power bench |
+| bench/ | sensor model, bias and VREF generator, decks, the model, trim, cosim, logic, power and crossing scripts, routines in bench/lib |
 | signoff/ | configurations, locked limits and the pending list |
 | tests/ | known-answer cases for bench/lib and the bench scripts, and the planted faults in tests/faults |
 
