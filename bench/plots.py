@@ -302,8 +302,8 @@ def plot_search(path):
     codes.set_ylabel("Trim code", color="tab:red")
     name = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
     save(figure, "trim_search.png", "Trim search in the model",
-         f"islet_model_tb +mode=search on model/typical.par, one pixel 180 e above "
-         f"the injected charge at code 8 ({name}), {run_date([path])}")
+         f"islet_model_tb +mode=search, model/typical.par, one pixel 180 e over "
+         f"the charge at code 8 ({name}), {run_date([path])}")
 
 
 # ------------------------------------------------------------------------------

@@ -219,7 +219,8 @@ injections of a 1000 e trip fired at 880 e (tt, 400 injections a point).
 Such a process has no derivative, so it crosses a level many times near the
 pulse's top. Shaped noise is smooth. The noise now passes through two equal
 lags, whose correlation time is that of the model's own pulse, and the
-half-occupancy point lies about 34 e below the noiseless trip at tt.
+half-occupancy point lies 25 to 60 e below the noiseless trip over the
+corners (model bench, noise_offset_e).
 
 20. The four-bit search left pixels more than a step from the charge
 --------------------------------------------------------------------

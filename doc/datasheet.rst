@@ -1,0 +1,350 @@
+..
+   ===========================================================================
+   datasheet.rst : ISLET readout channel datasheet
+   ===========================================================================
+
+ISLET readout channel
+=====================
+
+1. Description
+--------------
+
+ISLET is one readout channel of a hybrid pixel chip for X-ray and tracking
+imaging on IHP SG13G2. A DC-coupled sensor of 150 fF feeds a cascoded
+common-source charge preamplifier with a 5 fF feedback capacitor. An
+integrating Krummenacher transconductor in the feedback discharges that
+capacitor, supplies the sensor leakage and holds the output baseline at the
+bench reference VREF, so the baseline follows VREF and not the pixel supply.
+A differential discriminator with hysteresis compares the output with VTH. A
+4-bit steering DAC trims each pixel's threshold, and a cap_cmim injector
+delivers a test charge. The trim logic islet_trim finds each pixel's code by
+a successive approximation with repeated injections and a rounding step.
+Every analog device is sg13_lv MOS or a kit passive, and the logic is built
+from sg13g2_stdcell.
+
+::
+
+   sensor 150 fF       +--------------- islet_core (drawn) ---------------+
+   ileak       in      |  preamp CS + cascode --out/fb--+-- disc pair --+ |
+   ------+-------------+     ^        Cf                |      VTH      | |
+         |             |     +-- Krummenacher, slow node+ VREF          | |
+   Cinj  |             +----------------------------------------dp, dn--+-+
+   inj --+ islet_inject            code[3:0] --> islet_tdac --> dp, dn
+                                   islet_disc: load, hysteresis --> hit
+   islet_trim: clk rst_n start hit --> inject code[3:0] busy
+
+2. Pins
+-------
+
+The channel's pins are listed below. Bias currents enter through diode
+devices tied to the local rails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Kind
+     - Nominal
+     - Function
+   * - in
+     - analog
+     - 0.50 V at tt
+     - bump pad, sensor and Cinj
+   * - hit
+     - digital out
+     - AVDD levels
+     - discriminator output, about 10 fF of pixel logic
+   * - vref
+     - analog in
+     - replica Vgs less 45 mV
+     - baseline reference, bench ground
+   * - vth
+     - analog in
+     - baseline + 1000 e
+     - threshold reference, bench ground
+   * - vcal_hi, vcal_lo
+     - analog in
+     - 68.5 mV apart
+     - injection levels, Qinj = Cinj (vcal_hi - vcal_lo), 1000 e at tt
+   * - inj
+     - digital in
+     - DVDD levels
+     - a rising edge injects electrons
+   * - code[3:0]
+     - digital in
+     - DVDD levels
+     - trim code, a higher code raises the threshold
+   * - ipa, icas, ikrum, idisc, idisc2, itdac
+     - bias current
+     - 0.8 uA, 0.1 uA, 10 nA, 0.25 uA, 0.1 uA, 24 nA
+     - itdac at 27 C, falling as 1/T
+   * - avdd, agnd
+     - supply
+     - 1.08 to 1.32 V
+     - local pixel rails
+
+islet_trim has the ports clk (40 MHz), rst_n (asynchronous, active low),
+start, hit, inject, code[3:0] and busy.
+
+3. Operating conditions
+-----------------------
+
+Every row is judged at the five corners below, with the passives at wcs on
+the slow and bcs on the fast corners, and at 0 and 10 nA of sensor leakage
+where the row asks for both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+   * - tt
+     - tt
+     - 1.20 V
+     - 27 C
+   * - slow_cold
+     - ss
+     - 1.08 V
+     - -20 C
+   * - slow_hot
+     - ss
+     - 1.08 V
+     - 70 C
+   * - fast_cold
+     - ff
+     - 1.32 V
+     - -20 C
+   * - fast_hot
+     - ff
+     - 1.32 V
+     - 70 C
+
+4. Performance
+--------------
+
+The figures below come from one `signoff run signoff/islet.toml`, the one
+that .ci/run made on a clean clone of the commit that landed the trim logic.
+The core (preamplifier, Krummenacher and discriminator pair) is simulated
+as extracted from its layout, the discriminator, the DAC and the injector on
+their schematic netlists, and the trim logic on its routed netlist of kit
+cells. Rows that name the model say so. Each row gives its worst value over
+the five corners and both leakages, with the bench and corner that gave it.
+
+4.1 Rows of the specification
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The binding and stretch rows of the specification are listed first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Bench, corner, netlist
+   * - ENC, 150 fF, 10 nA, from .noise
+     - at most 200 e rms
+     - 160 e rms
+     - noise, slow_hot ileak=10n, extracted core
+   * - Charge sensitivity
+     - at least 80 mV/fC
+     - 136.2 mV/fC
+     - pulse, slow_hot ileak=0, extracted core
+   * - Peaking time
+     - at most 120 ns
+     - 51.35 ns
+     - pulse, fast_hot ileak=10n, extracted core
+   * - Dispersion after trim, 30 samples
+     - at most 80 e rms
+     - 34.35 e rms
+     - trim, tt, extracted core, codes from islet_trim on the model
+   * - Threshold shift, AVDD down and AGND up 35 mV
+     - at most 60 e
+     - 28.13 e
+     - supply, fast_hot ileak=0, extracted core
+   * - Power per channel, idle, with the trim logic
+     - at most 20 uW
+     - 16.42 uW
+     - power, tt, extracted core and routed logic
+   * - Model against transistors, charge sensitivity
+     - within 10 %
+     - 3.966 %
+     - model, slow_cold ileak=0, model against extracted core
+   * - 1616 e hit fires exactly once, 300 e never
+     - 1 and 0
+     - 1 and 0
+     - hits, every corner
+   * - False hits, 30 mV square ripple at 40 MHz
+     - 0
+     - 0
+     - ripple, every corner
+   * - Phase margin of the preamplifier loop
+     - at least 60 deg
+     - 84.22 deg
+     - loop, fast_cold ileak=0, extracted core
+   * - Trim search against the noisy model, 200 pixels
+     - 0 pixels more than a step off
+     - 0
+     - model, every corner, model
+   * - Self-checking logic bench, Icarus and Verilator
+     - 0 errors
+     - 0
+     - logic, model
+   * - Unknown outputs after reset, Icarus
+     - 0 bits
+     - 0
+     - logic
+   * - Setup and hold slack, slow and fast Liberty, 5 % derate
+     - at least 0 ns
+     - 18.52 and 0.1242 ns
+     - flow, routed logic
+   * - Routing and antenna violations
+     - 0
+     - 0
+     - flow, routed logic
+   * - ENC at 1 nA (stretch)
+     - at most 90 e rms
+     - 127.5 e rms, missed
+     - noise, slow_hot ileak=1n, extracted core
+   * - Dispersion after trim (stretch)
+     - at most 50 e rms
+     - 34.35 e rms
+     - trim, tt
+   * - Dispersion before trim (reported)
+     - none
+     - 142.3 e rms
+     - trim, tt
+
+.. image:: plots/pulse_corners.png
+   :width: 640
+
+.. image:: plots/enc_leakage.png
+   :width: 640
+
+.. image:: plots/trim_thresholds.png
+   :width: 640
+
+4.2 The project's own rows
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+These rows and their limits are the project's, not the specification's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Bench, corner
+   * - Trim logic in d_cosim on the channel, against a deck search
+     - at most 1 code apart
+     - 0 codes
+     - cosim, every corner, extracted core
+   * - Injected charge into the model against Cinj of the drawn size
+     - within 15 %
+     - 0.5435 %
+     - model, fast_hot
+   * - Injected charge for a nominal 1000 e
+     - 850 to 1150 e
+     - 908.1 to 1092 e
+     - inject, every corner
+   * - Start-up, output within 1 mV of its op
+     - at most 150 us
+     - 115.8 us
+     - power, slow_cold
+   * - Threshold shift, 0 against 10 nA
+     - at most 60 e
+     - 40.63 e
+     - supply, slow_hot ileak=0
+   * - Least saturation margin, vds - vdss, nine devices
+     - at least 0 V
+     - 8.9 mV
+     - loop, fast_cold ileak=0, sat_xm1
+   * - 20 ke hit, then 1616 e 2 us later
+     - one pulse each
+     - one pulse each
+     - recovery, every corner
+   * - Mean threshold after trim (reported)
+     - none
+     - 1060 e
+     - trim, tt
+
+5. Trim procedure
+-----------------
+
+The global VTH is first set by a threshold scan with the injector, so that
+the median pixel sits at the injected charge at code 8. islet_trim then
+searches each pixel's code. From the MSB it sets a bit, fires injections of
+vcal_hi - vcal_lo one every 40 clocks (inj high for 20 clocks), and keeps the
+bit when more than half of them hit, since the threshold then still lies
+below the charge. The two high bits take 128 injections and the two low bits
+256. The code next to the result is then measured with 256 injections, and
+the one of the two whose occupancy lies nearer half is kept. A search takes
+1024 injections, about 1 ms at 40 MHz, and the clock gate stops every
+flip-flop outside a search. A pixel beyond the DAC's range ends at code 0 or
+15.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Injections, code bits 3 and 2
+     - 128 (N_HIGH)
+   * - Injections, code bits 1 and 0, and the rounding step
+     - 256 (N_LOW)
+   * - Clocks per injection
+     - 40 (SLOT), inj high for 20 (INJECT_LEN)
+   * - Code after reset
+     - 8
+   * - DAC step, model bench
+     - 60.2 e (slow_cold) to 70.9 e (fast_hot), 66.4 e at tt
+
+.. image:: plots/trim_search.png
+   :width: 640
+
+6. Layout
+---------
+
+The preamplifier, the Krummenacher and the discriminator input pair form
+one core, drawn in Magic by layout/islet_core.tcl (91.3 by 61.8 um). The
+Krummenacher pair with its replica, the tail mirrors, the IK/2 mirror and
+the discriminator pair are common-centroid with end dummies, the input
+device has dummies, and the MIM capacitors lie on the top metals. The core
+has no DRC error in the kit's deck and an LVS match with netgen, and every
+row of the channel simulates its C-extracted netlist. The trim logic is
+placed and routed by the stock OpenROAD flow on a 100 by 100 um core.
+
+.. image:: islet_core_layout.png
+   :width: 480
+
+7. Limits of the verification
+-----------------------------
+
+The figures of section 4 come from ngspice on these netlists, and what the
+runs leave out is listed here.
+
+- ngspice devices are silent in a transient. The ENC is an estimate from
+  .noise over the 1616 e peak, and leaves out the discriminator's own
+  bandwidth. The model's noise is a seeded Gaussian process sized from that
+  ENC, and the half-occupancy threshold in the model rests on it. The cosim
+  bench runs three injections a bit, since its transistors carry no noise.
+- Only the core is extracted, with capacitance alone (no resistance). The
+  discriminator, the DAC and the injector are simulated on their schematic
+  netlists with estimated wire loads, and the trim logic on its routed
+  netlist with the wire capacitance of its SPEF. signoff's status words read
+  "on the schematic" for every row of configuration islet, although the core
+  is extracted there.
+- Mismatch is run at tt only, 30 samples. The model bench draws its 200
+  pixels from the raw spread of those samples (142.3 e) at every corner.
+- The power row counts the logic between searches. A search draws more for
+  its 1 ms.
+- The flow's violation count holds routing and antenna violations. Density
+  and fill coverage, which only KLayout's deck checks, are left out.
+- The crossings of doc/crossings.rst were run before itdac was made to fall
+  as 1/T and before the power bench counted the logic, and have not been run
+  again since.
+- The stretch row enc_1na (at most 90 e at 1 nA) is missed, with attempts in
+  doc/attempts.

@@ -27,33 +27,42 @@ Every device is sg13_lv MOS or a kit passive.
 
 ## 1. Results
 
-The figures below come from one run of `make test` on this machine, whose
-`signoff run signoff/islet.toml` (configuration islet, kind models) simulated
-the core (preamplifier, Krummenacher and discriminator pair) as extracted
-from its Magic layout, and the discriminator, DAC and injector on their
-schematic netlists with estimated wire loads. signoff's status words read
-"on the schematic" for every row of this configuration, although its notes
-name only those three cells as simulated from their SPICE netlists. No
-figure comes from a model. Each row gives its worst value over the five
-corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) and over 0 and 10 nA
-of leakage where the row asks for both, with the bench and corner that gave
-it.
+The figures below come from the `signoff run signoff/islet.toml`
+(configuration islet, kind models) that .ci/run made on a clean clone of
+the commit that landed the trim logic. It simulated the core
+(preamplifier, Krummenacher and discriminator pair) as extracted from its
+Magic layout, the discriminator, DAC and injector on their schematic
+netlists with estimated wire loads, and the trim logic on its routed netlist
+of kit cells. signoff's status words read "on the schematic" for every row
+of this configuration, although its notes name only the other cells as
+simulated from their SPICE netlists. The model, logic and flow rows are
+named as such. Each row gives its worst value over the five corners (tt,
+slow_cold, slow_hot, fast_cold, fast_hot) and over 0 and 10 nA of leakage
+where the row asks for both, with the bench and corner that gave it. The
+datasheet, doc/datasheet.rst, carries the same table.
 
 | Row | Limit | Worst | Bench, corner |
 |---|---|---|---|
-| ENC, 10 nA, from .noise | at most 200 e rms | 160.0 e rms | noise, slow_hot |
-| ENC, 1 nA (stretch) | at most 90 e rms | 127.5 e rms, missed | noise, slow_hot |
-| Charge sensitivity | at least 80 mV/fC | 136.2 mV/fC | pulse, slow_hot |
-| Peaking time | at most 120 ns | 51.2 ns | pulse, fast_hot |
-| Threshold shift, rails moved 35 mV | at most 60 e | 31.3 e | supply, fast_hot |
-| Power per channel | at most 20 uW | 15.6 uW | power, tt |
-| Dispersion after trim, 30 samples | at most 80 e rms | 22.5 e rms | trim, tt |
-| Dispersion after trim (stretch) | at most 50 e rms | 22.5 e rms | trim, tt |
+| ENC, 10 nA, from .noise | at most 200 e rms | 160 e rms | noise, slow_hot ileak=10n |
+| ENC, 1 nA (stretch) | at most 90 e rms | 127.5 e rms, missed | noise, slow_hot ileak=1n |
+| Charge sensitivity | at least 80 mV/fC | 136.2 mV/fC | pulse, slow_hot ileak=0 |
+| Peaking time | at most 120 ns | 51.35 ns | pulse, fast_hot ileak=10n |
+| Threshold shift, rails moved 35 mV | at most 60 e | 28.13 e | supply, fast_hot ileak=0 |
+| Power per channel, with the idle trim logic | at most 20 uW | 16.42 uW | power, tt |
+| Dispersion after trim, 30 samples | at most 80 e rms | 34.35 e rms | trim, tt, codes from islet_trim on the model |
+| Dispersion after trim (stretch) | at most 50 e rms | 34.35 e rms | trim, tt |
 | Dispersion before trim | reported | 142.3 e rms | trim, tt |
+| Model against transistors, charge sensitivity | at most 10 % | 3.966 % | model, slow_cold ileak=0 |
+| Trim search on the noisy model, 200 pixels | 0 pixels | 0 | model, every corner |
+| Logic bench, Icarus and Verilator | 0 errors | 0 | logic |
+| Unknown outputs after reset | 0 bits | 0 | logic |
+| Setup slack, 5 % derate | at least 0 ns | 18.52 ns | flow, slow and fast Liberty |
+| Hold slack, 5 % derate | at least 0 ns | 0.1242 ns | flow, slow and fast Liberty |
+| Routing and antenna violations | 0 | 0 | flow |
 | 1616 e hit fires exactly once | 1 | 1 | hits, every corner |
 | 300 e hit never fires | 0 | 0 | hits, every corner |
 | False hits under 30 mV ripple at 40 MHz | 0 | 0 | ripple, every corner |
-| Phase margin of the preamplifier loop | at least 60 deg | 84.2 deg | loop, fast_cold |
+| Phase margin of the preamplifier loop | at least 60 deg | 84.22 deg | loop, fast_cold ileak=0 |
 
 The project adds rows and goals of its own, with limits that are not the
 specification's. The first three are goals on the worst figure of their row,
@@ -62,7 +71,7 @@ nominal rails.
 
 | Own row | Limit | Worst | Bench, corner |
 |---|---|---|---|
-| Threshold shift, 0 against 10 nA | at most 60 e | 40.6 e | supply, slow_hot |
+| Threshold shift, 0 against 10 nA | at most 60 e | 40.63 e | supply, slow_hot ileak=0 |
 | Krummenacher tail Vds | at least 0.1 V | 0.193 V | loop, slow_cold |
 | VREF-gated device Vds | at least 0.1 V | 0.161 V | loop, fast_hot |
 | Tail Vds before the rails move | at least 0.20 V | 0.251 V | loop, fast_hot |
@@ -77,12 +86,14 @@ nominal rails.
 | Its cascode XPC saturation margin | at least 0 V | 79.4 mV | loop, slow_hot |
 | Discriminator tail XDT saturation margin | at least 0 V | 81.3 mV | loop, fast_hot |
 | Start-up, output within 1 mV | at most 150 us | 115.8 us | power, slow_cold |
+| Trim logic in d_cosim against a deck search | at most 1 code | 0 codes | cosim, every corner |
+| Injected charge into the model against the drawn Cinj | at most 15 % | 0.5435 % | model, fast_hot |
 | 20 ke hit fires exactly once | 1 | 1 | recovery, every corner |
 | 1616 e hit 2 us after a 20 ke hit fires | 1 | 1 | recovery, every corner |
 | Noisy 1616 e hit under ripple | exactly 1 | 1 | ripple, every corner |
 | Injected charge for 1000 e | 850 to 1150 e | 908 to 1092 e | inject, fast_cold and slow_hot |
 | Raw spread (goal) | at most 180 e rms | 142.3 e rms | trim, tt |
-| Mean threshold after trim | reported | 957 e | trim, tt |
+| Mean threshold after trim | reported | 1060 e | trim, tt |
 | Spread of the injected charge | reported | 7.5 e rms | inject, tt |
 
 With the rails moved by 35 mV the cascode XM2 sits 19.7 mV inside triode at
@@ -90,13 +101,15 @@ fast_hot. The loop bench prints that case as sat_xm2_worst_v, and the
 threshold shift row judges its effect.
 
 The drawn core has a configuration of its own, signoff/islet_core.toml (kind
-analog), which the same `make test` ended with SIGNOFF PASS: no DRC error in
+analog), which the same run ended with SIGNOFF PASS: no DRC error in
 the kit's deck, an LVS match of 28 devices and 13 ports, C extraction, and a
 charge sensitivity of the core alone of at least 80 mV/fC at tt, slow_cold
 and fast_hot (bench core). The core measures 91.3 by 61.8 um, and
-doc/islet_core_layout.png shows it. The two planted faults of this stage
-are caught: a swapped connection in the Krummenacher pair's array by LVS, and
-the load-gate capacitor returned to AGND by the ripple row.
+doc/islet_core_layout.png shows it. Four planted faults are caught: a
+swapped connection in the Krummenacher pair's array by LVS, the load-gate
+capacitor returned to AGND by the ripple row, Cinj drawn at half its size by
+the model bench's injected-charge row, and the search's keep rule inverted
+by the logic bench.
 
 The trim logic islet_trim (rtl/islet_trim.sv) searches each pixel's code
 with repeated injections, and the real-number model islet_model
@@ -128,7 +141,7 @@ These commands serve.
 | `make trim-netlist` | runs the OpenROAD flow on the trim logic and writes its transistor-level netlist (build/trim) |
 | `make plots` | runs the pulse and noise plots, reads the last signoff run, and writes doc/plots (installs matplotlib with pip) |
 
-`make test` is what CI runs, through .ci/run, in about 12 minutes on 8 cores.
+`make test` is what CI runs, through .ci/run, in about 18 minutes on 8 cores.
 It needs ngspice, xschem, Magic, netgen, Icarus Verilog, Verilator, the
 OpenROAD flow scripts under FLOW_HOME (with OpenROAD and Yosys), the IHP
 SG13G2 kit under PDK_ROOT and
