@@ -2,6 +2,7 @@ ISLET power: idle analog power per channel after a supply ramp
 * ------------------------------------------------------------------------------
 * power.sp : AVDD current and bench bias currents, settled
 * ------------------------------------------------------------------------------
+* Run by power.py, which adds the idle power of the trim logic.
 * AVDD and every bias current rise together in 1 us, as the periphery would
 * bring them up. The power is read over the last 5 us of the run, and only if
 * the output has come within 1 mV of the operating point (an op with the ramps

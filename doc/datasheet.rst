@@ -125,7 +125,7 @@ where the row asks for both.
 --------------
 
 The figures below come from one `signoff run signoff/islet.toml`, the one
-that .ci/run made on a clean clone of the commit that landed the trim logic.
+that .ci/run made on a clean clone of commit 5149d8a.
 The core (preamplifier, Krummenacher and discriminator pair) is simulated
 as extracted from its layout, the discriminator, the DAC and the injector on
 their schematic netlists, and the trim logic on its routed netlist of kit
@@ -274,8 +274,10 @@ These rows and their limits are the project's, not the specification's.
 5. Trim procedure
 -----------------
 
-The global VTH is first set by a threshold scan with the injector, so that
-the median pixel sits at the injected charge at code 8. islet_trim then
+The global VTH is first set so that the median pixel sits at the injected
+charge at code 8. The model bench places its pixels so. The trim bench sets
+VTH for a 1000 e sensor hit at code 8 on a run without mismatch, and at tt
+the injector gives 995 to 1000 e for that nominal 1000 e. islet_trim then
 searches each pixel's code. From the MSB it sets a bit, fires injections of
 vcal_hi - vcal_lo one every 40 clocks (inj high for 20 clocks), and keeps the
 bit when more than half of them hit, since the threshold then still lies

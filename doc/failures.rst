@@ -215,7 +215,8 @@ corner and both leakages (model bench).
 ------------------------------------------
 
 With the model's noise as a first-order random process, half of the
-injections of a 1000 e trip fired at 880 e (tt, 400 injections a point).
+injections of a 1000 e trip fired at 880 e (occupancy runs of the model's
+testbench at tt parameters, 200 injections a point, outside signoff).
 Such a process has no derivative, so it crosses a level many times near the
 pulse's top. Shaped noise is smooth. The noise now passes through two equal
 lags, whose correlation time is that of the model's own pulse, and the
@@ -228,7 +229,8 @@ corners (model bench, noise_offset_e).
 Keeping a bit while more than half of the injections hit leaves the
 threshold up to one step below the charge, and the decision noise of 64 or
 256 injections carries pixels past that step. In the model bench, 17 to 25
-of 200 pixels a corner failed. The logic now measures the code next to its
+of 200 pixels a corner failed, each pixel's half-occupancy threshold then
+taken from its own bisection of 200 injections a step (failure 22). The logic now measures the code next to its
 result as well and keeps the one whose occupancy lies nearer half, which
 puts the threshold within half a step of the charge and mends a wrong last
 bit. One pixel at fast_hot still failed after a wrong first bit, so the two

@@ -3,7 +3,8 @@
 # run_tests.py : known-answer tests of the bench measurement routines
 # ==============================================================================
 """Runs each deck in tests/cases with ngspice and checks what it prints, then
-checks the trim bench's own script on known, garbled and missing input."""
+checks the bench scripts' own routines (trim, crossings, model) on known,
+garbled and missing input."""
 
 import functools
 import importlib.util

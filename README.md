@@ -29,7 +29,7 @@ Every device is sg13_lv MOS or a kit passive.
 
 The figures below come from the `signoff run signoff/islet.toml`
 (configuration islet, kind models) that .ci/run made on a clean clone of
-the commit that landed the trim logic. It simulated the core
+commit 5149d8a, the first commit with the trim logic to pass CI. It simulated the core
 (preamplifier, Krummenacher and discriminator pair) as extracted from its
 Magic layout, the discriminator, DAC and injector on their schematic
 netlists with estimated wire loads, and the trim logic on its routed netlist
