@@ -3,17 +3,25 @@
 * ------------------------------------------------------------------------------
 * Currents leave the bench through 10 Gohm and a 0.5 pF pad, as a
 * periphery current DAC would. ipa is a sink, the others are sources.
-* itdac falls as 1/T (itdac at 27 C), as a periphery VBE/R reference nearly
-* does. The discriminator pair runs in weak inversion, so a fixed current
-* would move its trip by a step that grows as T.
+* bias_scale moves every current together, as an error of the periphery's
+* reference would.
+*
+* itdac and icas fall as 1/T (their value at 27 C), as a periphery VBE/R
+* reference nearly does. The discriminator pair runs in weak inversion, so a
+* fixed itdac would move its trip by a step that grows as T. The cascode
+* diode runs in strong inversion, whose overdrive grows with T faster than
+* the input device's vdss, so a falling icas holds the input device's drain
+* 30 to 45 mV above its vdss at every corner.
+
+.param bias_scale = 1
 
 .subckt islet_bias ipa icas ikrum idisc idisc2 itdac
-iipa    ipa    0  0.8u
-iicas   0  icas    0.1u
-iikrum  0  ikrum   {ikrum}
-iidisc  0  idisc   0.25u
-iidisc2 0  idisc2  0.1u
-bitdac  0  itdac   i = {itdac}*300.15/(temper + 273.15)
+iipa    ipa    0  {0.8u*bias_scale}
+iikrum  0  ikrum   {ikrum*bias_scale}
+iidisc  0  idisc   {0.25u*bias_scale}
+iidisc2 0  idisc2  {0.1u*bias_scale}
+gitdac  0  itdac   tscale 0  {itdac*bias_scale}
+gicas   0  icas    tscale 0  {0.245u*bias_scale}
 rpa     ipa    0  10g
 rcas    icas   0  10g
 rkrum   ikrum  0  10g
@@ -26,13 +34,23 @@ ckrum   ikrum  0  0.5p
 cdisc   idisc  0  0.5p
 cdisc2  idisc2 0  0.5p
 ctdac   itdac  0  0.5p
+
+* 1/T scale, 1 V at 27 C, on a node of its own. A behavioural current
+* source straight into the icas diode ended the op's gmin stepping in NaN.
+btscale tscale 0  v = 300.15/(temper + 273.15)
+rtscale tscale 0  1meg
 .ends
 
 * VREF from one finger of the input device at its current density, on
-* bench ground, shifted by vref_offset; VTH sits dvth above VREF
+* bench ground, shifted by vref_offset; VTH sits dvth above VREF. The
+* offset shares the input node between the preamplifier stack and the
+* Krummenacher pair (the stack budget in doc/design_review.rst).
+
+.param vref_offset = -0.035
+
 .subckt islet_vref vref vth
-irep    0  rep  4u
-xrep    rep rep 0 0 sg13_lv_nmos w=1.2u l=0.13u ng=1
+irep    0  rep  {4u*bias_scale}
+xrep    rep rep 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=1
 voff    vraw rep {vref_offset}
 rref    vraw vref 1k
 cref    vref 0 1p

@@ -5,7 +5,7 @@ ISLET core: charge sensitivity of the drawn core alone
 * The discriminator pair drives the PMOS mirror load of islet_disc. The two
 * bias outputs that no block of the core takes end in 1 Mohm.
 
-.param ileak=10n qhit=1616 thit=60n dvth=0.1 vref_offset=-0.045
+.param ileak=10n qhit=1616 thit=60n dvth=0.1
 .param ikrum=10n itdac=24n sensor_ac=0
 .include sensor.spice
 .include bias.spice

@@ -14,7 +14,7 @@ ISLET cosim: islet_trim in d_cosim searching the code on the channel
 .include $SIGNOFF_NETLIST
 .include $SIGNOFF_DIR/cosim_setup.spice
 
-.param ileak=10n qhit=0 thit=60n vref_offset=-0.045
+.param ileak=10n qhit=0 thit=60n
 .param ikrum=10n itdac=24n dsh=0
 .param vcal_lo=0.2 vcal_step=0.0685
 .param ripple=0 tripple=1 sensor_ac=0

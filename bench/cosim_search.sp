@@ -11,7 +11,7 @@ ISLET cosim search: 1000 e threshold and the code of a deck search
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 
-.param ileak=10n qhit=0 thit=60n dvth=0.03 vref_offset=-0.045 code=8
+.param ileak=10n qhit=0 thit=60n dvth=0.03 code=8
 .param ikrum=10n itdac=24n dsh=0 injon=0 tinj=60n
 .param vcal_lo=0.2 vcal_step=0.0685
 .param ripple=0 tripple=1 sensor_ac=0

@@ -3,7 +3,7 @@ ISLET hits: 1616 e and 300 e hits with the threshold at 1000 e
 * hits.sp : main function at a 1000 e threshold
 * ------------------------------------------------------------------------------
 
-.param ileak=10n qhit=0 thit=60n dvth=0.03 vref_offset=-0.045 code=8
+.param ileak=10n qhit=0 thit=60n dvth=0.03 code=8
 .param ikrum=10n itdac=24n dsh=0 injon=0 tinj=1 vcal=0.2
 .param ripple=0 tripple=1 sensor_ac=0
 .include channel.spice

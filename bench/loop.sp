@@ -11,8 +11,8 @@ ISLET loop: phase margin, Krummenacher headroom and saturation margins
 * Shadow device sizes, copied from the schematics
 * ------------------------------------------------------------------------------
 *       width             length             fingers
-.param  m1_w  = 2.4u      m1_l  = 0.13u      m1_ng  = 2
-.param  m2_w  = 24u       m2_l  = 1u         m2_ng  = 6
+.param  m1_w  = 1.8u      m1_l  = 0.13u      m1_ng  = 2
+.param  m2_w  = 48u       m2_l  = 1u         m2_ng  = 12
 .param  m3_w  = 5u        m3_l  = 3u         m3_ng  = 10
 .param  kr_w  = 0.3u      kr_l  = 16u        kr_ng  = 2
 .param  ko_w  = 0.3u      ko_l  = 16u        ko_ng  = 2
@@ -21,7 +21,7 @@ ISLET loop: phase margin, Krummenacher headroom and saturation margins
 .param  pc_w  = 0.5u      pc_l  = 2u         pc_ng  = 1
 .param  dt_w  = 10u       dt_l  = 2u         dt_ng  = 5
 
-.param ileak=10n qhit=0 thit=60n dvth=0.03 vref_offset=-0.045 code=8
+.param ileak=10n qhit=0 thit=60n dvth=0.03 code=8
 .param ikrum=10n itdac=24n dsh=0 injon=0 tinj=1 vcal=0.2
 .param ripple=0 tripple=1 sensor_ac=0 check_shadows=0
 .include channel_open.spice
@@ -114,6 +114,11 @@ set num_threads=1
 
 .include lib/solver.ctl
 
+* Gmin and source stepping of the two-copy circuit ended in NaN at some
+* corners and bias scales, and the transient fallback could not start from
+* NaN, so every op here is the 1 ms transient op alone (about 25 s each).
+optran 0 0 0 100n 1m 0
+
 set sat_nmos = ( m1 m2 kr ko k1a dt )
 set sat_pmos = ( m3 ps pc )
 set real_nmos = ( xcorev.xpre.xm1 xcorev.xpre.xm2 xcorev.xkrum.xkr xcorev.xkrum.xko xcorev.xkrum.xk1a xcorev.xpair.xdt )
@@ -154,12 +159,26 @@ if v(check) > 0.5
   end
 end
 
+* least nominal margin of the nine
+let sat_nominal = sat_m1
+foreach label $sat_nmos $sat_pmos
+  let sat_nominal = min(sat_nominal, sat_{$label})
+end
+echo "sat_nominal_min_v = $&sat_nominal"
+
+* moved AVDD, read before the ac plot takes over
+let avdd_moved = v(avddq) - 0.035
+set avdd_moved_s = "$&avdd_moved"
+
+* loop gain at nominal rails
+ac dec 40 1 10g
+.include lib/loopgain.ctl
+echo "phase_margin_deg = $loop_margin"
+echo "worst_lag_deg = $loop_worst_lag"
+echo "dc_loop_gain = $loop_dc"
+
 * rails moved, by alter rather than alterparam, since ops after a reset
 * failed at some crossings where this one converges
-let avdd_nominal = v(avddq)
-let avdd_moved = avdd_nominal - 0.035
-set avdd_nominal_s = "$&avdd_nominal"
-set avdd_moved_s = "$&avdd_moved"
 alter vavdd dc = $avdd_moved_s
 alter vagnd dc = 0.035
 op
@@ -171,17 +190,12 @@ let vds_tail_nom_v = $tail_nom_s
 let vds_ref_nom_v = $ref_nom_s
 print vds_tail_v vds_ref_v vds_tail_nom_v vds_ref_nom_v
 .include lib/saturation.ctl
+let sat_worst = sat_m1
 foreach label $sat_nmos $sat_pmos
   let sat_value = sat_{$label}
   echo "sat_{$label}_worst_v = $&sat_value"
+  let sat_worst = min(sat_worst, sat_value)
 end
-alter vavdd dc = $avdd_nominal_s
-alter vagnd dc = 0
-
-ac dec 40 1 10g
-.include lib/loopgain.ctl
-echo "phase_margin_deg = $loop_margin"
-echo "worst_lag_deg = $loop_worst_lag"
-echo "dc_loop_gain = $loop_dc"
+echo "sat_min_v = $&sat_worst"
 .endc
 .end

@@ -12,7 +12,7 @@ ISLET model blocks: small-signal, step and trip runs for the model's parameters
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 
-.param ileak=10n qhit=0 thit=1 dvth=0 vref_offset=-0.045 code=8
+.param ileak=10n qhit=0 thit=1 dvth=0 code=8
 .param ikrum=10n itdac=24n dsh=0 injon=0 tinj=1 vcal=0.2
 .param ripple=0 tripple=1 sensor_ac=0
 .param in_hold=1e-18 fb_step=0 ac_in=0 ac_fb=0 ac_out=0 hit_start=0

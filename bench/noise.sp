@@ -7,7 +7,7 @@ ISLET noise: equivalent noise charge from .noise
 * ngspice devices are silent in a transient, so this is an estimate from
 * .noise, and the discriminator's own bandwidth is left out.
 
-.param ileak=10n qhit=1616 thit=60n dvth=0.1 vref_offset=-0.045 code=8
+.param ileak=10n qhit=1616 thit=60n dvth=0.1 code=8
 .param ikrum=10n itdac=24n dsh=0 injon=0 tinj=1 vcal=0.2
 .param ripple=0 tripple=1 sensor_ac=1
 .include channel.spice

@@ -5,7 +5,7 @@ ISLET plot_pulse: preamplifier output after a 1616 e hit, for the datasheet
 * The waveform goes to pulse.txt in the run folder, as ns after the hit
 * against mV above the baseline read 5 ns before the hit.
 
-.param ileak=10n qhit=1616 thit=60n dvth=0.1 vref_offset=-0.045 code=8
+.param ileak=10n qhit=1616 thit=60n dvth=0.1 code=8
 .param ikrum=10n itdac=24n dsh=0 injon=0 tinj=1 vcal=0.2
 .param ripple=0 tripple=1 sensor_ac=0
 .include channel.spice

@@ -15,7 +15,7 @@ ISLET power: idle analog power per channel after a supply ramp
 * startup row allows half.
 .param run_length=300u
 
-.param ileak=10n qhit=0 thit=1 dvth=0.03 vref_offset=-0.045 code=8
+.param ileak=10n qhit=0 thit=1 dvth=0.03 code=8
 .param ikrum=10n itdac=24n dsh=0 injon=0 tinj=1 vcal=0.2
 .param ripple=0 tripple=1 sensor_ac=0 ramp_on=0
 .include ../netlist/islet_channel.spice

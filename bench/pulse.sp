@@ -3,7 +3,7 @@ ISLET pulse: charge sensitivity, peaking time and baseline
 * pulse.sp : preamplifier response to a 1616 e hit
 * ------------------------------------------------------------------------------
 
-.param ileak=10n qhit=1616 thit=60n dvth=0.1 vref_offset=-0.045 code=8
+.param ileak=10n qhit=1616 thit=60n dvth=0.1 code=8
 .param ikrum=10n itdac=24n dsh=0 injon=0 tinj=1 vcal=0.2
 .param ripple=0 tripple=1 sensor_ac=0
 .include channel.spice

@@ -7,7 +7,7 @@ ISLET recovery: a 1616 e hit 2 us after a 20 ke hit
 * The output's deficit below its baseline just before the second hit is
 * printed in mV.
 
-.param ileak=10n qhit=0 thit=60n dvth=0.03 vref_offset=-0.045 code=8
+.param ileak=10n qhit=0 thit=60n dvth=0.03 code=8
 .param ikrum=10n itdac=24n dsh=0 injon=0 tinj=1 vcal=0.2
 .param ripple=0 tripple=1 sensor_ac=0
 .param qbig=0 tbig=100n qnext=0 tnext=2.1u

@@ -7,7 +7,7 @@ ISLET ripple: false hits under AVDD ripple, and a noisy hit under ripple
 * noise, whose density is sized from .noise so that it gives the circuit's
 * own output noise, and it must give exactly one edge.
 
-.param ileak=10n qhit=0 thit=60n dvth=0.03 vref_offset=-0.045 code=8
+.param ileak=10n qhit=0 thit=60n dvth=0.03 code=8
 .param ikrum=10n itdac=24n dsh=0 injon=0 tinj=1 vcal=0.2
 .param ripple=0 tripple=1 sensor_ac=1 kcal=0 noise_sigma=0
 .include channel.spice

@@ -7,7 +7,7 @@ ISLET supply: threshold shift with the rails moved and with leakage
 * nominal rails, with AVDD down and AGND up by 35 mV, and at the other
 * leakage (0 against 10 nA). VREF and VTH stay on bench ground.
 
-.param ileak=10n qhit=0 thit=60n dvth=0.03 vref_offset=-0.045 code=8
+.param ileak=10n qhit=0 thit=60n dvth=0.03 code=8
 .param ikrum=10n itdac=24n dsh=0 injon=0 tinj=1 vcal=0.2
 .param ripple=0 tripple=1 sensor_ac=0
 .include channel.spice

@@ -8,7 +8,7 @@ ISLET train: 64 injections of 1000 e at 1 us on transistors
 * counted with the threshold set for 1000 e as the hits bench found it at tt
 * and 10 nA on the extracted core (16.3 mV above VREF, make test).
 
-.param ileak=10n qhit=0 thit=1 dvth=0.0163 vref_offset=-0.045 code=8
+.param ileak=10n qhit=0 thit=1 dvth=0.0163 code=8
 .param ikrum=10n itdac=24n dsh=0 ripple=0 tripple=1 sensor_ac=0
 .param vcal_lo=0.2 vcal_step=0.0685 injon=0 tinj=1
 .include ../netlist/islet_channel.spice

@@ -128,7 +128,7 @@ C {lab_pin.sym} 340 50 0 1 {name=l6 sig_type=std_logic lab=agnd}
 C {lab_pin.sym} 280 0 0 0 {name=l7 sig_type=std_logic lab=ikrum}
 C {lab_pin.sym} 440 0 0 1 {name=l8 sig_type=std_logic lab=agnd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 -720 0 0 {name=P3
-l=80u
+l=72u
 w=0.15u
 ng=1
 m=1

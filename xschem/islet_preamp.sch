@@ -96,8 +96,8 @@ spiceprefix=X}
 C {lab_pin.sym} 340 -370 0 1 {name=l9 sig_type=std_logic lab=vpf}
 C {lab_pin.sym} 340 -270 0 1 {name=l10 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -80 0 0 {name=M5
-l=68u
-w=0.6u
+l=48u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -121,8 +121,8 @@ C {lab_pin.sym} 680 -640 0 0 {name=l17 sig_type=std_logic lab=vpf}
 C {lab_pin.sym} 840 -640 0 1 {name=l18 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 -360 0 0 {name=M2
 l=1u
-w=24u
-ng=6
+w=48u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -133,7 +133,7 @@ C {lab_pin.sym} 680 -360 0 0 {name=l21 sig_type=std_logic lab=icas}
 C {lab_pin.sym} 840 -360 0 1 {name=l22 sig_type=std_logic lab=agnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 -80 0 0 {name=M1
 l=0.13u
-w=2.4u
+w=1.8u
 ng=2
 m=1
 model=sg13_lv_nmos
