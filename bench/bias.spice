@@ -7,7 +7,9 @@
 * reference would.
 *
 * itdac and icas fall as 1/T (their value at 27 C), as a periphery VBE/R
-* reference nearly does. The discriminator pair runs in weak inversion, so a
+* reference nearly does. Each comes from 100 V through a resistor that
+* grows as T, since behavioural sources of 1/T in their place ended the
+* loop bench's op in NaN. The discriminator pair runs in weak inversion, so a
 * fixed itdac would move its trip by a step that grows as T. The cascode
 * diode runs in strong inversion, whose overdrive grows with T faster than
 * the input device's vdss, so a falling icas holds the input device's drain
@@ -20,8 +22,10 @@ iipa    ipa    0  {0.8u*bias_scale}
 iikrum  0  ikrum   {ikrum*bias_scale}
 iidisc  0  idisc   {0.25u*bias_scale}
 iidisc2 0  idisc2  {0.1u*bias_scale}
-gitdac  0  itdac   tscale 0  {itdac*bias_scale}
-gicas   0  icas    tscale 0  {0.245u*bias_scale}
+vtdac   tdacref 0  100
+rtdacs  tdacref itdac  {(100 - 0.6)/itdac/bias_scale} tc1 = 3.3317e-3 noisy = 0
+vcasref casref  0  100
+rcass   casref  icas   {(100 - 0.5)/0.245u/bias_scale} tc1 = 3.3317e-3 noisy = 0
 rpa     ipa    0  10g
 rcas    icas   0  10g
 rkrum   ikrum  0  10g
@@ -34,11 +38,6 @@ ckrum   ikrum  0  0.5p
 cdisc   idisc  0  0.5p
 cdisc2  idisc2 0  0.5p
 ctdac   itdac  0  0.5p
-
-* 1/T scale, 1 V at 27 C, on a node of its own. A behavioural current
-* source straight into the icas diode ended the op's gmin stepping in NaN.
-btscale tscale 0  v = 300.15/(temper + 273.15)
-rtscale tscale 0  1meg
 .ends
 
 * VREF from one finger of the input device at its current density, on
@@ -46,7 +45,7 @@ rtscale tscale 0  1meg
 * offset shares the input node between the preamplifier stack and the
 * Krummenacher pair (the stack budget in doc/design_review.rst).
 
-.param vref_offset = -0.035
+.param vref_offset = -0.038
 
 .subckt islet_vref vref vth
 irep    0  rep  {4u*bias_scale}

@@ -114,11 +114,6 @@ set num_threads=1
 
 .include lib/solver.ctl
 
-* Gmin and source stepping of the two-copy circuit ended in NaN at some
-* corners and bias scales, and the transient fallback could not start from
-* NaN, so every op here is a transient op alone. After 2 ms it lies within
-* 0.1 mV of the stepped op's margins (slow_cold, bias 0.9, 10 nA).
-optran 0 0 0 1u 2m 0
 
 set sat_nmos = ( m1 m2 kr ko k1a dt )
 set sat_pmos = ( m3 ps pc )
