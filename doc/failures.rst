@@ -258,3 +258,59 @@ fast_cold. The offset between the half-occupancy and the noiseless
 threshold is set by the noise and the pulse, and is the same for every
 pixel. It is now measured once a run, with 2000 injections a step, and taken
 off each pixel's noiseless threshold.
+
+23. A lower W/L on the Krummenacher pair cost the phase margin
+--------------------------------------------------------------
+
+To give the input stack headroom, the pair devices XKR, XKO and XKP were run
+at a lower W/L, which raises the VREF-gated device's Vgs. Each form tried
+lagged the fast return: 0.15 um by 32 um (a fourfold drop at the same area)
+gave 35 mV more for XKR at fast_hot but a phase margin of 40 deg at
+fast_cold and 47 deg at fast_hot, and 0.3 um by 64 um gave 65 mV but a loop
+that crossed unity with 263 deg of lag at tt (loop bench on the schematic
+with those sizes in an uncommitted copy of ca7f7d6, one run a corner). The pair kept its sizes (two 0.15 um fingers, 16 um). The
+headroom came instead from a narrower input device (1.8 um, was 2.4 um),
+whose Vgs rises faster than its vdss, and a wider cascode (48 um, was 24
+um), whose vdss falls.
+
+24. A diode on a fixed current could not track the input device's vdss
+----------------------------------------------------------------------
+
+The cascode gate came from a strong-inversion diode on a fixed 0.1 uA, and
+XM1's drain then sat 9 mV (fast_cold) to 44 mV (slow_hot) above its vdss.
+A replica of XM1 under a replica of XM2, gated as a wide-swing bias, spread
+over 130 mV across the corners, since the short-channel replica follows
+the process while vdss barely does. Of some sixty long diodes and currents
+swept on the schematic (outside signoff), none on a fixed current held
+XM1's margin within 25 mV from fast_cold to fast_hot, because the diode's
+overdrive grows with temperature faster than vdss. On a current that falls
+as 1/T, a 1.2 um by 48 um diode holds the margin within about 9 mV over the
+five corners, 29 to 37 mV at nominal bias (loop bench, schematic, commit
+4a3e58c). The bench's icas now comes, like itdac, as a periphery VBE/R current
+would.
+
+25. Behavioural 1/T currents ended the loop bench's op in NaN
+-------------------------------------------------------------
+
+With icas from a behavioural current source of 1/T, the loop bench's op
+failed at some corners and bias scales: gmin stepping ended with every node
+at NaN, and the transient fallback could not start from there. A plain
+current source in its place converged. A voltage-controlled source driven
+from a behavioural 1/T node failed elsewhere, and a transient op alone
+converged only with 100 to 200 ns steps, at 50 s a run. itdac and icas now
+come from 100 V through resistors with a temperature coefficient of 1/300 K,
+silent in .noise, which gives the same 1/T current within 0.5 %, and the
+30 loop runs a corner set converge by stepping in 43 s on 4 cores.
+
+26. The narrower input device took the source cascode's headroom
+----------------------------------------------------------------
+
+Narrowing XM1 to 1.2 um raised the input node by about 30 mV, which came out
+of XPC, the cascode of the Krummenacher's source device. Its drain is the
+input node, on AGND, while its gate is referenced to AVDD, so with the rails
+moved it also loses 50 to 60 mV. At slow_hot with no leakage its margin
+fell to 23.5 mV, and -27 mV with the rails moved. XM1 was set to 1.8 um,
+and the cascode's gate diode XP3 shortened to 72 um (was 80 um), which moves
+12 mV from the source device XPS, whose least margin is at fast_cold with
+10 nA, to XPC. An NMOS-referenced gate for XPC, which would have kept XPC
+clear of the rails, spread its margin by over 300 mV across the corners.
