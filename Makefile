@@ -137,6 +137,12 @@ demo: netlist layout
 train: netlist layout
 	signoff sim signoff/islet.toml train --corner tt
 
+# leakage ramps from 0 to 10 nA in 1 us to 1 ms at tt, outside CI; the
+# fastest ramp without a false hit goes into the datasheet
+.PHONY: leakage-slew
+leakage-slew: netlist layout
+	signoff sim signoff/islet.toml leakage_slew --corner tt -j 1 --out build/leakage_slew
+
 # every crossing corner of bench/crossings.toml, outside CI (11.5 minutes with
 # JOBS=6), written to doc/crossings.rst
 .PHONY: crossings

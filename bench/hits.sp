@@ -64,6 +64,34 @@ if $bis_ok = 1
   meas tran at_fall find v(xdut.out) at=t_fall
   let return_e = 1000*(at_fall - v(vref)[0] - $base_v)/($bis_value - $base_v)
   print return_e
+
+  * hysteresis: static sweeps of VTH with no hit, downward from the 1000 e
+  * level until hit rises and back up until it falls, in electrons of the
+  * same threshold scale
+  alterparam qhit = 0
+  let sweep_lo = 2*$base_v - $bis_value
+  let sweep_hi = $bis_value
+  set sweep_lo_v = "$&sweep_lo"
+  set sweep_hi_v = "$&sweep_hi"
+  dc v.xvref.vdvth $sweep_hi_v $sweep_lo_v -0.1m
+  set trip_rising = 1
+  .include lib/trip.ctl
+  set rise_ok = $trip_ok
+  if $trip_ok = 1
+    set rise_level = $trip_level
+  end
+  dc v.xvref.vdvth $sweep_lo_v $sweep_hi_v 0.1m
+  set trip_rising = 0
+  .include lib/trip.ctl
+  if $rise_ok = 1
+    if $trip_ok = 1
+      let hysteresis_e = 1000*($trip_level - $rise_level)/($bis_value - $base_v)
+      echo "hysteresis_e = $&hysteresis_e"
+    end
+  end
+  if $rise_ok = 0
+    echo "no hysteresis: hit did not rise exactly once on the downward sweep"
+  end
 else
   echo "no threshold: the window does not bracket the 1000 e trip point"
 end

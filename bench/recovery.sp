@@ -1,11 +1,12 @@
-ISLET recovery: a 1616 e hit 2 us after a 20 ke hit
+ISLET recovery: a 1616 e hit 1.5 us after the pulse of a large hit
 * ------------------------------------------------------------------------------
 * recovery.sp : large-hit recovery at a 1000 e threshold
 * ------------------------------------------------------------------------------
-* The threshold is set for 1000 e as in the hits bench. A 20 ke hit at 100 ns
-* is followed 2 us later by a 1616 e hit, and each must give exactly one pulse.
-* The output's deficit below its baseline just before the second hit is
-* printed in mV.
+* The threshold is set for 1000 e as in the hits bench. A first hit of 5, 20
+* or 80 ke at 100 ns is run alone to find where its pulse falls, and a second
+* run places a 1616 e hit 1.5 us after that fall. Each hit must give exactly
+* one pulse. The output's deficit below its baseline when the second hit
+* arrives is printed in mV.
 
 .param ileak=10n qhit=0 thit=60n dvth=0.03 vref_offset=-0.045 code=8
 .param ikrum=10n itdac=24n dsh=0 injon=0 tinj=1 vcal=0.2
@@ -47,32 +48,72 @@ set bis_steps = 8
 if $bis_ok = 1
   alterparam dvth = $bis_value
   alterparam qhit = 0
-  alterparam qbig = 20000
-  alterparam qnext = 1616
-  reset
-  tran 0.5n 2.8u 0 2n
+  foreach charge 5 20 80
 
-  * the 20 ke hit
-  set edge_from = 90n
-  set edge_to = 2.09u
-  .include lib/edges.ctl
-  if $edge_valid = 1
-    echo "fires_big = $edge_count"
+    * first hit alone: its pulse and where it falls; the run lasts 60 ns
+    * a ke plus 1 us, about twice the time over threshold
+    alterparam qbig = {$charge}000
+    alterparam qnext = 0
+    reset
+    let first_stop = 100n + $charge*60n + 1u
+    set first_stop_v = "$&first_stop"
+    tran 0.5n $first_stop_v 0 2n
+    set edge_from = 90n
+    set edge_to = $first_stop_v
+    .include lib/edges.ctl
+    let half = (v(avdd) + v(agnd))/2
+    let over = v(hit) - half
+    let first_fall = -1
+    meas tran first_fall when over=0 fall=1
+    set first_ok = 0
+    if $edge_valid = 1
+      if $edge_count = 1
+        if first_fall gt 100n
+          set first_ok = 1
+        end
+      end
+    end
+    let next_at = first_fall + 1.5u
+    set next_at_v = "$&next_at"
+    destroy $curplot
+    if $first_ok = 0
+      echo "no fall of the first pulse at $charge ke: $edge_count edges, valid $edge_valid"
+    end
+
+    * both hits: the 1616 e hit 1.5 us after the first pulse fell
+    if $first_ok = 1
+      alterparam tnext = $next_at_v
+      alterparam qnext = 1616
+      reset
+      let both_stop = $next_at_v + 0.6u
+      set both_stop_v = "$&both_stop"
+      tran 0.5n $both_stop_v 0 2n
+      let edge_end = $next_at_v - 10n
+      set edge_from = 90n
+      set edge_to = "$&edge_end"
+      .include lib/edges.ctl
+      if $edge_valid = 1
+        echo "fires_big_{$charge}k = $edge_count"
+      end
+      set edge_from = "$&edge_end"
+      set edge_to = $both_stop_v
+      .include lib/edges.ctl
+      if $edge_valid = 1
+        echo "fires_next_{$charge}k = $edge_count"
+      end
+
+      * deficit below the baseline as the second hit arrives
+      let before_next = -1
+      let vref_next = -1
+      meas tran before_next find v(xdut.out) at=$next_at_v
+      meas tran vref_next find v(vref) at=$next_at_v
+      if vref_next gt 0
+        let deficit = 1000*($base_v - (before_next - vref_next))
+        echo "deficit_mv_{$charge}k = $&deficit"
+      end
+      destroy $curplot
+    end
   end
-
-  * the 1616 e hit
-  set edge_from = 2.09u
-  set edge_to = 2.8u
-  .include lib/edges.ctl
-  if $edge_valid = 1
-    echo "fires_next = $edge_count"
-  end
-
-  * deficit below the baseline before the second hit
-  meas tran before_next find v(xdut.out) at=2.09u
-  meas tran vref_next find v(vref) at=2.09u
-  let deficit_mv = 1000*($base_v - (before_next - vref_next))
-  print deficit_mv
 else
   echo "no threshold: the window does not bracket the 1000 e trip point"
 end
