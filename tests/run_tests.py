@@ -46,6 +46,12 @@ EXPECT = {
                               ("equal", "worst_a", 0.05481, 5e-4), ("equal", "worst_b", 0.02449, 5e-4)],
     "saturation_missing":  [("error",), ("absent", "sat_c_v")],
     "saturation_stale":    [("error",), ("absent", "worst_b")],
+    "trip_known":          [("equal", "up_ok", 1, 0), ("equal", "up_level", 0.30, 0.002),
+                            ("equal", "down_ok", 1, 0), ("equal", "down_level", 0.25, 0.002)],
+    "trip_swapped":        [("equal", "swapped_ok", 0, 0), ("absent", "swapped_level"),
+                            ("equal", "right_ok", 1, 0), ("equal", "right_level", 0.30, 0.002)],
+    "trip_twice":          [("equal", "twice_ok", 0, 0), ("absent", "twice_level")],
+    "trip_missing":        [("error",), ("equal", "missing_ok", 0, 0), ("absent", "missing_level")],
 }
 
 
