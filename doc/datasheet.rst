@@ -262,14 +262,64 @@ These rows and their limits are the project's, not the specification's.
      - at least 0 V
      - 8.9 mV
      - loop, fast_cold ileak=0, sat_xm1
-   * - 20 ke hit, then 1616 e 2 us later
+   * - Hits of 5, 20 and 80 ke, then 1616 e 1.5 us after each pulse
      - one pulse each
-     - one pulse each
-     - recovery, every corner
+     - one pulse each, on the schematic; on the extracted core the 80 ke case
+       gives none at tt
+     - recovery, tt, slow_cold and fast_hot, ileak=10n (schematic)
+   * - Output deficit at that 1616 e hit (goal 5 mV)
+     - none
+     - 9.9 mV after 80 ke
+     - recovery, slow_cold ileak=10n (schematic)
+   * - Hysteresis from static sweeps of VTH (reported)
+     - none
+     - 200 e at slow_cold, 222 e at tt, 249 e at fast_hot
+     - hits, tt and slow_cold ileak=10n, fast_hot ileak=0 (schematic)
    * - Mean threshold after trim (reported)
      - none
      - 1060 e
      - trim, tt
+
+4.3 Leakage slew
+^^^^^^^^^^^^^^^^
+
+A leakage that rises too fast drives the output up until the slow loop
+catches it and fires the pixel once. The table below gives the false hits
+while the leakage rises linearly from 0 to 10 nA, from `make leakage-slew`
+(bench leakage_slew, configuration islet, tt, commit 5122049, extracted core
+without the saturation clamp). A run on the schematic with the clamp gave
+the same counts. The fastest ramp without a false hit is 200 us (50 pA/us).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ramp time
+     - Output peak over its baseline
+     - False hits
+   * - 1 us
+     - 763 mV
+     - 1
+   * - 10 us
+     - 696 mV
+     - 1
+   * - 20 us
+     - 225 mV
+     - 1
+   * - 50 us
+     - 45.5 mV
+     - 1
+   * - 100 us
+     - 23.8 mV
+     - 1
+   * - 200 us
+     - 12.7 mV
+     - 0
+   * - 500 us
+     - 5.5 mV
+     - 0
+   * - 1 ms
+     - 2.9 mV
+     - 0
 
 5. Trim procedure
 -----------------
@@ -348,5 +398,9 @@ runs leave out is listed here.
 - The crossings of doc/crossings.rst were run before itdac was made to fall
   as 1/T and before the power bench counted the logic, and have not been run
   again since.
+- The saturation clamp of islet_krum is in its schematic but not yet in the
+  drawn core. The recovery and hysteresis figures of section 4.2 come from
+  runs with `--schematic` at the corners named, and the other corners have
+  not been run with the clamp.
 - The stretch row enc_1na (at most 90 e at 1 nA) is missed, with attempts in
   doc/attempts.

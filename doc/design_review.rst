@@ -326,3 +326,27 @@ the core extracted, unless named otherwise.
      - The model bench compares the injected charge that it takes into the
        model with Cinj (vcal_hi - vcal_lo) of the drawn size at the corner.
      - Fault fault_cinj_half on the own row inject_model (at most 15 %).
+   * - R31
+     - The hysteresis is estimated at 2.7 mV (about 110 e), under one ENC,
+       and never measured. return_e mixes it with the comparator delay.
+     - medium
+     - The hits bench measures it from static sweeps of VTH (trip.ctl),
+       200 to 249 e at slow_cold, tt and fast_hot on the schematic.
+       Seeded noisy hits are not built yet.
+     - Row hysteresis (reported), cases trip_known, trip_swapped,
+       trip_twice and trip_missing. Rows noisy_low_once, noisy_high_once and
+       noisy_high_fires stand in signoff/pending.
+   * - R32
+     - After a long pulse the output sits 23 mV low at tt and a 1616 e hit
+       1.5 us later gives no pulse.
+     - high
+     - A saturation clamp in islet_krum returns one tail unit into the slow
+       node while the output is clipped. The discriminator's dn node follows
+       the output's deficit (failure 24).
+     - Rows recovery_first, recovery_next and recovery_deficit at 5, 20 and
+       80 ke, and goals of 5 mV. The layout and the 80 ke row are pending.
+   * - R33
+     - A leakage step of 0 to 10 nA within 1 us gives a false pulse.
+     - low
+     - The datasheet states the fastest ramp without a false hit.
+     - make leakage-slew, recorded in the datasheet.

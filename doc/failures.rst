@@ -258,3 +258,49 @@ fast_cold. The offset between the half-occupancy and the noiseless
 threshold is set by the noise and the pulse, and is the same for every
 pixel. It is now measured once a run, with 2000 injections a step, and taken
 off each pixel's noiseless threshold.
+
+23. The slow node wound up behind a clipped output
+--------------------------------------------------
+
+After an 80 ke hit the output clipped for about 2.4 us, and the 1616 e hit
+placed 1.5 us after the first pulse fell gave no pulse, with the output
+23.2 mV below its baseline as it arrived (recovery bench, configuration
+islet, tt, 10 nA, extracted core without the clamp, commit 5122049). While
+the output is clipped, the output-gated device XKO is driven into triode
+and carries the whole tail, about 1.3 IK at the raised tail voltage, while
+XP1 returns IK/2. The slow node fell 11 mV during the pulse, and the source
+device then pulled the output down for tens of microseconds.
+
+A saturation clamp now returns one tail unit into the slow node while the
+output lies more than about 0.15 V above VREF. It is a pair (XC1 on the
+output, XC2 on VREF) on a tail unit XKC like XK1a, whose output side carries a
+diode XCD for its offset and a PMOS mirror (XPM, XPN) into the slow node. At
+the baseline it passes about 40 pA, which moves the baseline by 0.5 mV. On
+the schematic the deficit at the second hit is 1.0, 1.3 and 6.4 mV after
+5, 20 and 80 ke at tt and 10 nA, 0.5, 0.9 and 4.9 mV at tt and 0 nA, and
+0.7, 0.4 and 5.7 mV at fast_hot and 10 nA, 1.0, 3.0 and 9.9 mV at
+slow_cold and 10 nA, and every hit fires once
+(recovery bench, --schematic, commit 5122049). A clamp of 1.5 units left
+the operating point with the output latched at the rail (a scratch run at
+tt), since the clamp then outweighs the tail, so one unit is kept and the
+80 ke case stays above the 5 mV goal. A mirror of 0.3 by 1 um made the
+power bench's operating point fail at slow_cold. With 0.3 by 2 um it
+converges, and the output settles within 130.7 us (power bench,
+--schematic, slow_cold). The drawn core does not hold the clamp yet.
+
+24. A short hit needs several millivolts of overdrive
+-----------------------------------------------------
+
+A 1616 e hit 1.5 us after a long pulse crossed VTH by several millivolts
+and gave no pulse at tt. At the baseline a 1000 e hit needs 6.3 to 7.6 mV
+over VTH at its peak to fire, and after an 80 ke hit 7.8 mV (ngspice on a
+copy of the recovery bench's run deck at tt and 10 nA, schematic netlists
+of the landed design, outside signoff). The node that is not restored is dn,
+the drain of the mirror load's output side. At the baseline it sits in
+triode, about 0.27 V, and follows the pair's common source, so it started
+at 0.215 V with the output 24.5 mV low, while the bias lines idisc, idisc2
+and itdac were within 0.3 mV of their rest values. The gain stage turns
+only once dn has risen to about 0.6 V, and a hit of 50 ns must slew dn over
+that span with the small difference current of a few millivolts. The
+discriminator itself keeps no memory of the pulse, so the fix is the clamp
+of failure 23, which removes the output's deficit and with it dn's offset.
