@@ -15,9 +15,9 @@
 # the schematic pairs XK0a/XK0b and XK1a/XK1b.
 
 set units {
-    XM1           nmos  2.4   0.13  2   {agnd   in     x}
-    input_dummy   nmos  1.2   0.13  1   {agnd   agnd   agnd}
-    XM2           nmos  24    1     6   {x      icas   out}
+    XM1           nmos  1.8   0.13  2   {agnd   in     x}
+    input_dummy   nmos  0.9   0.13  1   {agnd   agnd   agnd}
+    XM2           nmos  48    1     12  {x      icas   out}
     XD1           nmos  6     1     1   {dp     fb     dt}
     XD2           nmos  6     1     1   {dn     vth    dt}
     disc_dummy    nmos  6     1     1   {agnd   agnd   agnd}
@@ -25,8 +25,8 @@ set units {
     XDD           nmos  1     2     1   {idisc  idisc  agnd}
     XM3           pmos  5     3     10  {avdd   vpf    out}
     XM4           pmos  0.5   3     1   {ipa    ipa    avdd}
-    XM5           nmos  0.6   68    1   {icas   icas   agnd}
-    XP3           pmos  0.15  80    1   {vcp    vcp    avdd}
+    XM5           nmos  1.2   48    1   {icas   icas   agnd}
+    XP3           pmos  0.15  72    1   {vcp    vcp    avdd}
     XK0           nmos  2     20    1   {ikrum  ikrum  agnd}
     XK1           nmos  2     20    1   {tail   ikrum  agnd}
     XK2           nmos  2     20    1   {trep   ikrum  agnd}
@@ -77,7 +77,7 @@ set units {
 # the in track of the pair and no stack may be placed next to it.
 
 set stacks {
-    long    {0     6.4}   native {
+    long    {1.0   6.4}   native {
         {nmos agnd {{XM5}} {ring west}}
         {pmos avdd {{XP3}} {ring west}}
     }
@@ -89,16 +89,16 @@ set stacks {
     pair    {next  22.68} mirrored {
         {nmos agnd {{pair_dummy XKR XKP XKO XKO XKP XKR pair_dummy}} {gap 1.0 head 1.45}}
     }
-    front   {next  21.75} turned {
+    front   {next  17.0}  turned {
         {nmos agnd {{XM2} {input_dummy XM1 input_dummy}}}
     }
     load    {next  17.0}  turned_east {
         {pmos avdd {{XM4} {XM3}}}
     }
-    disc    {pair fb 40.6} turned {
+    disc    {pair fb 43.0} turned {
         {nmos agnd {{disc_dummy XD2 XD1 XD1 XD2 disc_dummy}} {join pair}}
     }
-    bias    {next  40.6}  turned_east {
+    bias    {next  43.0}  turned_east {
         {nmos agnd {{XDT XDD}} {join disc}}
     }
     cascode {pair in 17.6} mirrored {
