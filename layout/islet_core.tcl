@@ -11,8 +11,9 @@
 # units put the quieter net on the outer contacts, so out sits on the inner
 # drains of XM2 and XM3 and x on the middle contact of XM1. A schematic device
 # drawn as several units in parallel has its width split over them, so XKR,
-# XKO, XKP, XP0, XP1, XD1 and XD2 are two units each. XK0 and XK1 stand for
-# the schematic pairs XK0a/XK0b and XK1a/XK1b.
+# XKO, XKP, XP0, XP1, XD1 and XD2 are two units each. XK0 to XK3 stand for
+# the schematic pairs XK0a/XK0b to XK3a/XK3b, one of each pair on either side
+# of the tail array's centre.
 
 set units {
     XM1           nmos  1.8   0.13  2   {agnd   in     x}
@@ -29,8 +30,8 @@ set units {
     XP3           pmos  0.15  72    1   {vcp    vcp    avdd}
     XK0           nmos  2     20    1   {ikrum  ikrum  agnd}
     XK1           nmos  2     20    1   {tail   ikrum  agnd}
-    XK2           nmos  2     20    1   {trep   ikrum  agnd}
-    XK3           nmos  2     20    1   {vcp    ikrum  agnd}
+    XK2           nmos  1     20    1   {trep   ikrum  agnd}
+    XK3           nmos  1     20    1   {vcp    ikrum  agnd}
     tail_dummy    nmos  2     20    1   {agnd   agnd   agnd}
     XKR           nmos  0.15  16    1   {in     vref   tail}
     XKO           nmos  0.15  16    1   {slow   fb     tail}
@@ -68,6 +69,10 @@ set units {
 #   margin  space from the units to the ring (um)
 #   beside  ring to ring space (um) east of the section before, in its row
 #
+# Every matched array is symmetric about its centre for each member, with a
+# dummy at each end. The slow-node MIM is centred on the tail array and
+# covers all of it, and no other MIM lies over a matched array.
+#
 # The cascode XPC sits in an n-well on its own source ycas, in a row with the
 # source device XPS, so that ycas is one Metal2 link and takes no track. Its
 # ring is 2.6 um from the avdd ring of XPS and starts at 17.6 um, which keeps
@@ -82,9 +87,9 @@ set stacks {
         {pmos avdd {{XP3}} {ring west}}
     }
     tail    {4.0   17.0}  mirrored {
-        {nmos agnd {{tail_dummy XK0 XK3 XK1 XK1 XK2 XK0 tail_dummy}}}
+        {nmos agnd {{tail_dummy XK0 XK1 XK2 XK3 XK3 XK2 XK1 XK0 tail_dummy}} {gap 0.3}}
         {pmos avdd {{mirror_dummy XP0 XP1 XP1 XP0 mirror_dummy} {XMR}}
-            {head 2.1 orient native}}
+            {gap 0.4 head 2.1 orient native}}
     }
     pair    {next  22.68} mirrored {
         {nmos agnd {{pair_dummy XKR XKP XKO XKO XKP XKR pair_dummy}} {gap 1.0 head 1.45}}
@@ -131,16 +136,17 @@ set track_order {
 # MIM capacitors
 # ------------------------------------------------------------------------------
 # Width and length (um), top and bottom plate nets, centre (um; x may be
-# counted from the middle of a stack), and the side on which each plate
+# counted from the middle of a stack's units, y from the middle of its first
+# section), and the side on which each plate
 # leaves: the bottom plate by a Metal5 tab from its west or east edge, the
 # top plate by a TopMetal1 lead out of the east or west edge. Both come down
 # (or up) to their net's bus or strap.
 
 set capacitors {
-    XCS  32    32    slow  avdd  16.8      20.0  west  east
-    XCP  11.5  11.5  vpf   avdd  76.0      10.0  west  east
-    XCF  1.83  1.83  in    fb    pair+6.0  34.3  west  east
-    XCK  4     4     vkp   avdd  48.0      11.0  west  east
+    XCS  32    32    slow  avdd  tail+0.0  tail+0.0  west  east
+    XCP  11.5  11.5  vpf   avdd  76.0      10.0      west  east
+    XCF  1.83  1.83  in    fb    pair+6.0  41.4      west  east
+    XCK  4     4     vkp   avdd  48.0      11.0      west  east
 }
 
 # ------------------------------------------------------------------------------
@@ -875,6 +881,11 @@ foreach a $segments {
 foreach {name w l top bottom cx cy bottom_side top_side} $capacitors {
     if {[regexp {^([a-z]+)([+-][0-9.]+)$} $cx -> stack offset]} {
         set cx [expr {[lindex [dict get $plans $stack] 0] + $offset}]
+    }
+    if {[regexp {^([a-z]+)([+-][0-9.]+)$} $cy -> stack offset]} {
+        lassign [dict get $plans $stack] x0 y0 orient places terminals rings
+        lassign [lindex $rings 0 2] x1 y1 x2 y2
+        set cy [expr {$y0 + ($y1 + $y2) / 2.0 + $offset}]
     }
     set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $l]
     load islet_core

@@ -11,9 +11,9 @@ islet_krum.sch  Krummenacher feedback with leakage compensation
 T {bias diode, two 5 nA units for IK = 10 nA
 40 um2 units for the tail ratio} -40 70 0 0 0.2 0.2 {}
 T {cascode bias diode to avdd
-80 um long, so PS keeps its vds} 600 -650 0 0 0.2 0.2 {}
+72 um long, so PS keeps its vds} 600 -650 0 0 0.2 0.2 {}
 T {5 nA into the cascode
-bias diode} 600 70 0 0 0.2 0.2 {}
+bias diode, in two halves} 600 70 0 0 0.2 0.2 {}
 T {diode of the IK/2 source, fed by the
 replica tail, 40 um2 for matching} 920 -650 0 0 0.2 0.2 {}
 T {IK/2 source gate
@@ -21,7 +21,7 @@ decoupled to avdd} 920 -410 0 0 0.2 0.2 {}
 T {replica pair device, holds trep
 at the tail voltage, so an agnd
 step moves both tails alike} 920 -170 0 0 0.2 0.2 {}
-T {replica tail, one unit (IK/2)} 920 70 0 0 0.2 0.2 {}
+T {replica tail, one unit (IK/2) in two halves} 920 70 0 0 0.2 0.2 {}
 T {vref-gated pair device
 sinks IK/2 from the input
 two 0.15 um fingers, 4.8 um2} 1240 -170 0 0 0.2 0.2 {}
@@ -97,6 +97,14 @@ N 2420 -530 2420 -510 {lab=ycas}
 N 2420 -450 2420 -430 {lab=in}
 N 2360 -480 2380 -480 {lab=vcp}
 N 2420 -480 2520 -480 {lab=ycas}
+N 660 190 660 210 {lab=vcp}
+N 660 270 660 290 {lab=agnd}
+N 600 240 620 240 {lab=ikrum}
+N 660 240 760 240 {lab=agnd}
+N 980 190 980 210 {lab=trep}
+N 980 270 980 290 {lab=agnd}
+N 920 240 940 240 {lab=ikrum}
+N 980 240 1080 240 {lab=agnd}
 C {iopin.sym} 3000 -480 0 0 {name=p1 lab=in}
 C {ipin.sym} -360 -640 0 0 {name=p2 lab=out}
 C {ipin.sym} -360 -600 0 0 {name=p3 lab=vref}
@@ -139,9 +147,9 @@ C {lab_pin.sym} 660 -770 0 1 {name=l9 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 660 -670 0 1 {name=l10 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 600 -720 0 0 {name=l11 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 760 -720 0 1 {name=l12 sig_type=std_logic lab=avdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=K3
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=K3a
 l=20u
-w=2u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -183,9 +191,9 @@ C {lab_pin.sym} 980 -290 0 1 {name=l23 sig_type=std_logic lab=vkp}
 C {lab_pin.sym} 980 -190 0 1 {name=l24 sig_type=std_logic lab=trep}
 C {lab_pin.sym} 920 -240 0 0 {name=l25 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 1080 -240 0 1 {name=l26 sig_type=std_logic lab=agnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=K2
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=K2a
 l=20u
-w=2u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -287,3 +295,27 @@ C {lab_pin.sym} 2420 -530 0 1 {name=l57 sig_type=std_logic lab=ycas}
 C {lab_pin.sym} 2420 -430 0 1 {name=l58 sig_type=std_logic lab=in}
 C {lab_pin.sym} 2360 -480 0 0 {name=l59 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 2520 -480 0 1 {name=l60 sig_type=std_logic lab=ycas}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 240 0 0 {name=K3b
+l=20u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 660 190 0 1 {name=l61 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 660 290 0 1 {name=l62 sig_type=std_logic lab=agnd}
+C {lab_pin.sym} 600 240 0 0 {name=l63 sig_type=std_logic lab=ikrum}
+C {lab_pin.sym} 760 240 0 1 {name=l64 sig_type=std_logic lab=agnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 240 0 0 {name=K2b
+l=20u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 980 190 0 1 {name=l65 sig_type=std_logic lab=trep}
+C {lab_pin.sym} 980 290 0 1 {name=l66 sig_type=std_logic lab=agnd}
+C {lab_pin.sym} 920 240 0 0 {name=l67 sig_type=std_logic lab=ikrum}
+C {lab_pin.sym} 1080 240 0 1 {name=l68 sig_type=std_logic lab=agnd}
