@@ -86,10 +86,10 @@ set stacks {
         {nmos agnd {{XM5}} {ring west}}
         {pmos avdd {{XP3}} {ring west}}
     }
-    tail    {4.0   17.0}  mirrored {
+    tail    {4.0   16.7}  mirrored {
         {nmos agnd {{tail_dummy XK0 XK1 XK2 XK3 XK3 XK2 XK1 XK0 tail_dummy}} {gap 0.3}}
         {pmos avdd {{mirror_dummy XP0 XP1 XP1 XP0 mirror_dummy} {XMR}}
-            {gap 0.4 head 2.1 orient native}}
+            {head 2.1 orient native}}
     }
     pair    {next  22.68} mirrored {
         {nmos agnd {{pair_dummy XKR XKP XKO XKO XKP XKR pair_dummy}} {gap 1.0 head 1.45}}
@@ -145,7 +145,7 @@ set track_order {
 set capacitors {
     XCS  32    32    slow  avdd  tail+0.0  tail+0.0  west  east
     XCP  11.5  11.5  vpf   avdd  76.0      10.0      west  east
-    XCF  1.83  1.83  in    fb    pair+6.0  41.4      west  east
+    XCF  1.83  1.83  in    fb    pair+6.0  40.1      west  east
     XCK  4     4     vkp   avdd  48.0      11.0      west  east
 }
 
@@ -159,7 +159,7 @@ set capacitors {
 
 set straps {
     in     34.3
-    fb     39.5
+    fb     38.2
     out    27.0
     slow   16.3
     tail   30.0
