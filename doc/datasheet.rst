@@ -311,13 +311,20 @@ flip-flop outside a search. A pixel beyond the DAC's range ends at code 0 or
 ---------
 
 The preamplifier, the Krummenacher and the discriminator input pair form
-one core, drawn in Magic by layout/islet_core.tcl (91.3 by 61.8 um). The
-Krummenacher pair with its replica, the tail mirrors, the IK/2 mirror and
-the discriminator pair are common-centroid with end dummies, the input
-device has dummies, and the MIM capacitors lie on the top metals. The core
-has no DRC error in the kit's deck and an LVS match with netgen, and every
-row of the channel simulates its C-extracted netlist. The trim logic is
-placed and routed by the stock OpenROAD flow on a 100 by 100 um core.
+one core, drawn in Magic by layout/islet_core.tcl. It measures 90.3 by
+61.8 um, as `make layout` prints it at commit a5c6f2e. The Krummenacher tail
+array runs D K0 K1 K2 K3 K3 K2 K1 K0 D, each tail device drawn in two halves
+placed symmetrically about the array's centre. The Krummenacher pair with
+its replica, the IK/2 mirror and the discriminator pair are also
+common-centroid, symmetric for every member and closed by end dummies, and
+the input device has dummies. The 1.5 pF slow-node MIM is centred on the
+tail array and covers all of it, and the other MIM capacitors lie over no
+matched array. The core has no DRC error in the kit's deck and an LVS match
+with netgen, and every row of the channel simulates its C-extracted netlist.
+The trim logic is placed and routed by the stock OpenROAD flow on a 100 by
+100 um core.
+
+The picture below is generated from the core's GDS by `make layout-png`.
 
 .. image:: islet_core_layout.png
    :width: 480

@@ -258,3 +258,24 @@ fast_cold. The offset between the half-occupancy and the noiseless
 threshold is set by the noise and the pulse, and is the same for every
 pixel. It is now measured once a run, with 2000 injections a step, and taken
 off each pixel's noiseless threshold.
+
+23. The resized core failed LVS against its old drawing
+-------------------------------------------------------
+
+After XM1, XM2, XM5 and XP3 were resized on the schematic, the core's
+configuration failed LVS on those four devices. The units table now gives
+their new sizes. The twelve-finger cascode made the front stack 8.3 um
+taller, so the front was lowered to the load's row and the discriminator
+stacks raised by 2.4 um. The shorter XP3 moved the long stack's middle, and
+its icas gate track then met the Krummenacher pair's agnd track; the
+script's own track check stopped it, and the long stack now starts at 1 um.
+
+24. Two fault patches no longer applied
+---------------------------------------
+
+The Krummenacher swap and the load-gate patches carried context lines of the
+old units table, capacitor table and XM5 sizes, and `git apply --check`
+refused both. signoff's fault run still applied the swap with a fuzz of two
+lines, so its pass did not show the stale patch. Both patches were made
+again on the redrawn core, and each change to the layout script's tables is
+now followed by `git apply --check` on the patches.
