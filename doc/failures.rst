@@ -304,7 +304,28 @@ only once dn has risen to about 0.6 V, and a hit of 50 ns must slew dn over
 that span with the small difference current of a few millivolts. The
 discriminator itself keeps no memory of the pulse, so the fix is the clamp
 of failure 23, which removes the output's deficit and with it dn's offset.
-25. A lower W/L on the Krummenacher pair cost the phase margin
+25. The resized core failed LVS against its old drawing
+-------------------------------------------------------
+
+After XM1, XM2, XM5 and XP3 were resized on the schematic, the core's
+configuration failed LVS on those four devices. The units table now gives
+their new sizes. The twelve-finger cascode made the front stack 8.3 um
+taller, so the front was lowered to the load's row and the discriminator
+stacks raised by 2.4 um. The shorter XP3 moved the long stack's middle, and
+its icas gate track then met the Krummenacher pair's agnd track; the
+script's own track check stopped it, and the long stack now starts at 1 um.
+
+26. Two fault patches no longer applied
+---------------------------------------
+
+The Krummenacher swap and the load-gate patches carried context lines of the
+old units table, capacitor table and XM5 sizes, and `git apply --check`
+refused both. signoff's fault run still applied the swap with a fuzz of two
+lines, so its pass did not show the stale patch. Both patches were made
+again on the redrawn core, and each change to the layout script's tables is
+now followed by `git apply --check` on the patches.
+
+27. A lower W/L on the Krummenacher pair cost the phase margin
 --------------------------------------------------------------
 
 To give the input stack headroom, the pair devices XKR, XKO and XKP were run
@@ -318,7 +339,7 @@ headroom came instead from a narrower input device (1.8 um, was 2.4 um),
 whose Vgs rises faster than its vdss, and a wider cascode (48 um, was 24
 um), whose vdss falls.
 
-26. A diode on a fixed current could not track the input device's vdss
+28. A diode on a fixed current could not track the input device's vdss
 ----------------------------------------------------------------------
 
 The cascode gate came from a strong-inversion diode on a fixed 0.1 uA, and
@@ -334,7 +355,7 @@ five corners, 29 to 37 mV at nominal bias (loop bench, schematic, commit
 4a3e58c). The bench's icas now comes, like itdac, as a periphery VBE/R current
 would.
 
-27. Behavioural 1/T currents ended the loop bench's op in NaN
+29. Behavioural 1/T currents ended the loop bench's op in NaN
 -------------------------------------------------------------
 
 With icas from a behavioural current source of 1/T, the loop bench's op
@@ -347,7 +368,7 @@ come from 100 V through resistors with a temperature coefficient of 1/300 K,
 silent in .noise, which gives the same 1/T current within 0.5 %, and the
 30 loop runs a corner set converge by stepping in 43 s on 4 cores.
 
-28. The narrower input device took the source cascode's headroom
+30. The narrower input device took the source cascode's headroom
 ----------------------------------------------------------------
 
 Narrowing XM1 to 1.2 um raised the input node by about 30 mV, which came out
