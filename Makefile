@@ -2,7 +2,9 @@
 # Makefile : netlists, demo and tests of the ISLET channel
 # ==============================================================================
 
-PDK_ROOT ?= /opt/pdk
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is not set; the kit's folder comes from the environment)
+endif
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES   := islet_preamp islet_krum islet_discpair islet_disc islet_tdac islet_inject
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)

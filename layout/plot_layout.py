@@ -19,7 +19,9 @@ HIDDEN = {"pSD", "nSD", "prBoundary"}
 def main():
     if not os.path.exists(GDS):
         sys.exit(f"{GDS} is missing; run make layout first")
-    lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+    if not os.environ.get("PDK_ROOT"):
+        sys.exit("PDK_ROOT is not set; the kit's folder comes from the environment")
+    lyp = os.path.join(os.environ["PDK_ROOT"],
                        "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
     view = lay.LayoutView()
