@@ -326,6 +326,55 @@ the core extracted, unless named otherwise.
      - The model bench compares the injected charge that it takes into the
        model with Cinj (vcal_hi - vcal_lo) of the drawn size at the corner.
      - Fault fault_cinj_half on the own row inject_model (at most 15 %).
+
+5. Findings on the landed channel
+---------------------------------
+
+The landed channel was reviewed again by reading its sources and with runs
+outside the project, and the plan for the pixel and the column was read
+against the budgets. The table keeps each finding with what now covers it.
+Figures are from `signoff sim` of the benches named, on the schematic
+netlists at commit 4a3e58c, unless named otherwise. Section 6 gives the
+input stack's budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R28
+     - The cascode gate came from a diode on its own current, so icas at 0.9
+       put XM1 1.5 mV into triode at fast_cold, and icas at 1.1 left XM2
+       -31.7 mV with the rails moved at fast_hot.
+     - high
+     - Headroom first (section 6), then a 1.2 um by 48 um strong-inversion
+       diode on a current that falls as 1/T, which holds XM1's drain 29 to
+       37 mV over its vdss at the five corners (failure 28). A replica
+       stack of XM1 under XM2 was tried and spread its margin over 130 mV.
+       One parameter, bias_scale, moves every bench bias current.
+     - Rows sat_xm1 to sat_xdt at bias_scale 0.9, 1.0 and 1.1, every corner,
+       both leakages.
+   * - R29
+     - Saturation was judged at nominal rails only and without mismatch.
+     - high
+     - The moved-rail figures became rows, and the loop bench runs over the
+       mismatch samples.
+     - Rows sat_*_moved (0.9 to 1.1, every corner, both leakages);
+       sat_mismatch (least of the nine with the rails moved, 30 samples at
+       tt); sat_nominal with its goal of 30 mV.
+   * - R30
+     - The tail array ran D K0 K3 K1 K1 K2 K0 D, and the slow-node and fb
+       MIMs lay over parts of matched arrays.
+     - medium
+     - XK2 and XK3 split into halves, the array drawn D K0 K1 K2 K3 K3 K2 K1
+       K0 D, the slow-node MIM over the whole tail array, and Cf over no
+       matched array.
+     - LVS of islet_core (30 devices before the clamp), and the raw spread
+       of the 30-sample trim run.
    * - R31
      - The hysteresis is estimated at 2.7 mV (about 110 e), under one ENC,
        and never measured. return_e mixes it with the comparator delay.
@@ -350,3 +399,84 @@ the core extracted, unless named otherwise.
      - low
      - The datasheet states the fastest ramp without a false hit.
      - make leakage-slew, recorded in the datasheet.
+   * - R40
+     - Figures in the supporting documents disagreed with the runs they
+       named.
+     - medium
+     - Each figure names its run; figures of the earlier design name their
+       netlist and commit.
+     - The documents; doc/crossings.rst is not rerun on this design yet.
+   * - R43
+     - The kit's and the flow's folders were committed as fallbacks.
+     - low
+     - PDK_ROOT and FLOW_HOME come from the environment, and .ci/run and the
+       Makefile stop with a message when one is missing.
+     - .ci/run on a clean clone.
+   * - R44
+     - Skipped checks and missed stretch rows were written nowhere that CI
+       prints.
+     - medium
+     - signoff/pending carries a comment block of the missed stretch rows
+       with their best figures and attempts, and .ci/run prints the whole
+       file. The datasheet names the checks that the drawn core did not
+       have.
+     - .ci/run's output; the datasheet.
+   * - R45
+     - A cascode bias cannot create the headroom that the saturation
+       targets need at fast_hot with the rails moved.
+     - high
+     - Headroom was made first: a lower W/L on the Krummenacher pair lagged
+       the fast return and cost up to 44 deg of phase margin (failure 27),
+       so the input device was narrowed to 1.8 um and the cascode widened to
+       48 um, and VREF moved 7 mV up (vref_offset -38 mV).
+     - Section 6, and the rows of R28 and R29.
+
+6. Input stack budget
+---------------------
+
+The output is pinned to VREF on bench ground, while XM1's source, the input
+node and the cascode diode follow the local AGND. XM1 and XM2 therefore share
+VREF - AGND - vdss1 - vdss2, and the VREF-gated device XKR, on the same input
+node, takes Vgs1 + VgsKR - VREF less its vdss. The sum, Vgs1 + VgsKR - vdss1
+- vdss2 - vdssKR, is least at fast_hot. The table gives the margins (vds -
+vdss) at fast_hot with 10 nA, nominal bias, from the loop bench on the
+schematic at commit 4a3e58c, before and after the resize (the earlier design
+from the same bench on its extracted core at commit ca7f7d6).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Margin at fast_hot (mV)
+     - Earlier design
+     - Now
+   * - XM1, nominal rails
+     - 39.3
+     - 36.9
+   * - XM2, nominal rails
+     - 13.8
+     - 42.8
+   * - XKR, nominal rails
+     - 30.2
+     - 27.5
+   * - Sum of the three
+     - 83.3
+     - 107.2
+   * - XM2, AVDD down and AGND up 35 mV
+     - -19.2
+     - 9.7
+   * - XM2, rails moved, bias at 1.1
+     - not run
+     - 7.0
+
+Moving the rails takes 35 mV from XM2 alone, since the cascode diode and XM1
+follow AGND. A 30 mV nominal margin on XM1, XM2 and XKR together with XM2 at
+0 V or more with the rails moved and the bias at 1.1 needs about 30 + 42 +
+30 = 102 mV, and the column's ladder drop of about 6 mV takes 6 mV more from
+XM2. The sum of 107 mV leaves no room for all three at 30 mV, so XKR is left
+at 27.5 mV and XM1 at 28.7 mV at tt (its least corner), and the goal on
+sat_nominal (30 mV) is missed by 2.5 mV. A wider margin needs a higher
+VgsKR, which on this kit costs the loop's phase margin (failure 27), or a
+still narrower input device, which costs the source cascode XPC its margin
+at slow_hot (failure 30). The second budget, AVDD - in - vdssPS - vdssPC, is
+least at slow_hot with no leakage, where XPC keeps 70.7 mV nominal and
+16.2 mV with the rails moved, and XPS keeps 30.2 mV at fast_cold with 10 nA.
