@@ -69,9 +69,13 @@ build/model/Vislet_model_tb: $(MODEL_SOURCES)
 	test -x $@
 
 # The power bench runs the routed logic on the kit's transistor-level cells,
-# with the wire capacitance of its SPEF. The flow takes about two minutes.
+# with the wire capacitance of its SPEF. OpenROAD's write_cdl lists the
+# instances on the kit's CDL, and cdl_netlist.py checks them against the
+# SPICE cells, orders the ports and adds the wire loads, which CDL does not
+# carry. The flow takes about two minutes.
 
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+STDCELL_CDL   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
 FLOW_RESULTS  := build/flow/results/ihp-sg13g2/islet_trim/base
 FLOW_SOURCES  := rtl/islet_trim.sv $(wildcard flow/*)
 
@@ -82,8 +86,23 @@ trim-netlist: build/trim/islet_trim.spice
 build/trim/islet_trim.spice: $(FLOW_SOURCES)
 	bash flow/flow.sh
 	@mkdir -p build/trim
-	$(PYTHON) flow/spice_netlist.py $(FLOW_RESULTS)/6_final.v $(STDCELL_SPICE) $@ \
-	  $(FLOW_RESULTS)/6_final.spef
+	FINAL_DIR=$(FLOW_RESULTS) CDL_MASTERS=$(STDCELL_CDL) CDL_OUTPUT=build/trim/islet_trim.cdl \
+	  openroad -exit -no_init -threads 1 flow/write_cdl.tcl > build/trim/write_cdl.log 2>&1
+	test -s build/trim/islet_trim.cdl
+	$(PYTHON) flow/cdl_netlist.py build/trim/islet_trim.cdl $(STDCELL_SPICE) \
+	  $(FLOW_RESULTS)/6_final.spef $@
+
+# The logic bench reads model/typical.par, the parameters that the model
+# bench writes at tt and 10 nA. Its header names this command and the commit.
+
+TYPICAL_RUN := signoff sim signoff/islet.toml model --corner tt --at ileak=10n -j 1 --out build/typical_par
+
+.PHONY: typical-par
+
+typical-par: netlist layout model
+	rm -rf build/typical_par
+	$(TYPICAL_RUN)
+	$(PYTHON) bench/typical_par.py build/typical_par model/typical.par "$(TYPICAL_RUN)"
 
 # The cosim bench runs the logic in Icarus through d_cosim. The cell models
 # are read as libraries, so only the clock gate is elaborated; Icarus prints a
@@ -118,7 +137,7 @@ plot-tools:
 
 build/plots/search.csv: build/model/Vislet_model_tb model/typical.par
 	@mkdir -p build/plots
-	printf '1180.1 66\n' > build/plots/search_pixel.txt
+	printf '1180.1 66 66\n' > build/plots/search_pixel.txt
 	build/model/Vislet_model_tb +params=model/typical.par +mode=search \
 	  +pixels=build/plots/search_pixel.txt +trace=$@ > build/plots/search.log
 	test -s $@

@@ -44,6 +44,39 @@ def simulate(deck, log):
     return text
 
 
+def search_lengths(text):
+    """N_HIGH and N_LOW that the cosim top gives islet_trim."""
+    found = {}
+    for name in ("N_HIGH", "N_LOW"):
+        values = re.findall(rf"\.{name}\s*\(\s*(\d+)\s*\)", text)
+        if len(values) != 1:
+            raise BenchError(f"{len(values)} settings of {name} in the cosim top")
+        found[name] = int(values[0])
+    return found["N_HIGH"], found["N_LOW"]
+
+
+def injection_error(injections, code, n_high, n_low):
+    """How far a search's injection count lies from what islet_trim must
+    fire: two bits of n_high, two of n_low and the rounding step of n_low,
+    which is left out when the bits end at code 15."""
+    allowed = [2 * n_high + 3 * n_low]
+    if code == 15:
+        allowed.append(2 * n_high + 2 * n_low)
+    if not 0 <= code <= 15:
+        raise BenchError(f"code {code} is not a 4-bit code")
+    return min(abs(injections - count) for count in allowed)
+
+
+def code_error(pairs):
+    """Worst difference over pixels of (logic's code, deck's code)."""
+    if not pairs:
+        raise BenchError("no pixel searched")
+    for code, deck in pairs:
+        if not (0 <= code <= 15 and 0 <= deck <= 15):
+            raise BenchError(f"codes {code} and {deck} are not both 4-bit codes")
+    return max(abs(code - deck) for code, deck in pairs)
+
+
 def whole(values, name):
     value = values[name]
     if value != round(value):
@@ -51,29 +84,41 @@ def whole(values, name):
     return int(round(value))
 
 
+def run_pixel(work, logic, dvth, name):
+    """The logic's search on the channel at one VTH: (code, fires, injections)."""
+    (work / "cosim_setup.spice").write_text(
+        f".param dvth={dvth!r}\n"
+        f".model trim d_cosim simulation=\"ivlng\" sim_args=[\"{logic}\"] delay=100p\n")
+    text = simulate(BENCH / "cosim.sp", work / f"{name}.log")
+    result = figures(text, ["code", "fires", "injections"], required=True)
+    return whole(result, "code"), whole(result, "fires"), whole(result, "injections")
+
+
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     logic = compiled_logic()
+    n_high, n_low = search_lengths((BENCH / "cosim_top.sv").read_text())
 
-    # threshold and deck search
+    # threshold and deck search, at mid-range and at the top of the range
     text = simulate(BENCH / "cosim_search.sp", work / "search.log")
-    search = figures(text, ["vref_v", "dvth_v", "code_deck"], required=True)
-    code_deck = whole(search, "code_deck")
-
-    # the logic on the channel
-    (work / "cosim_setup.spice").write_text(
-        f".param dvth={search['dvth_v']!r}\n"
-        f".model trim d_cosim simulation=\"ivlng\" sim_args=[\"{logic}\"] delay=100p\n")
-    text = simulate(BENCH / "cosim.sp", work / "cosim.log")
-    result = figures(text, ["code", "fires", "injections"], required=True)
-    code = whole(result, "code")
-
+    search = figures(text, ["vref_v", "dvth_v", "code_deck", "dvth_end_v", "code_deck_end"],
+                     required=True)
+    pixels = {"": (search["dvth_v"], whole(search, "code_deck")),
+              "_end": (search["dvth_end_v"], whole(search, "code_deck_end"))}
     print(f"vth_v = {search['vref_v'] + search['dvth_v']!r}")
-    print(f"code_deck = {code_deck}")
-    print(f"code = {code}")
-    print(f"fires = {whole(result, 'fires')}")
-    print(f"injections = {whole(result, 'injections')}")
-    print(f"code_error = {abs(code - code_deck)}")
+
+    # the logic on the channel, one search a pixel
+    codes, injection_errors = [], []
+    for suffix, (dvth, code_deck) in pixels.items():
+        code, fires, injections = run_pixel(work, logic, dvth, f"cosim{suffix}")
+        codes.append((code, code_deck))
+        injection_errors.append(injection_error(injections, code, n_high, n_low))
+        print(f"code_deck{suffix} = {code_deck}")
+        print(f"code{suffix} = {code}")
+        print(f"fires{suffix} = {fires}")
+        print(f"injections{suffix} = {injections}")
+    print(f"code_error = {code_error(codes)}")
+    print(f"injection_error = {max(injection_errors)}")
     return 0
 
 

@@ -84,7 +84,10 @@ let inj_count = length(inj_step)*mean(inj_step gt 0)
 let final_code = 8*(v(code3)[last] gt half) + 4*(v(code2)[last] gt half)
 let final_code = final_code + 2*(v(code1)[last] gt half) + (v(code0)[last] gt half)
 
-set edge_from = 50n
+* At the op the code pins sit at 0, where a pixel set for the top of the
+* range has hit high until the pins take the reset code, so fires are
+* counted from just before start.
+set edge_from = 320n
 set edge_to = 16u
 .include lib/edges.ctl
 

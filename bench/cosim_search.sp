@@ -2,11 +2,14 @@ ISLET cosim search: 1000 e threshold and the code of a deck search
 * ------------------------------------------------------------------------------
 * cosim_search.sp : VTH at code 8, then the code by bisection in the deck
 * ------------------------------------------------------------------------------
-* Run by cosim.py ahead of cosim.sp, which reuses dvth_v. VTH is set with a
-* 1000 e sensor hit at code 8, as in trim_references.sp. The code is then
-* searched from the MSB with one injection a trial through the channel's
-* own injector, keeping a bit when hit fires, since a higher code raises
-* the threshold. A void trial ends the search with no code printed.
+* Run by cosim.py ahead of cosim.sp, which reuses dvth_v and dvth_end_v.
+* VTH is set with a 1000 e sensor hit at code 8, as in trim_references.sp.
+* The code is then searched from the MSB with one injection a trial through
+* the channel's own injector, keeping a bit when hit fires, since a higher
+* code raises the threshold. A void trial ends the search with no code
+* printed. A second pixel sits at the top of the DAC's range: its VTH lies
+* half a step below the one at which the injection just fires at code 15,
+* from bisections with the injector at codes 14 and 15.
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -55,28 +58,47 @@ if $bis_ok = 1
 
   * code search, one injection a trial
   alterparam dvth = $bis_value
-  alterparam qhit = 0
-  alterparam injon = 1
-  set trial_param = code
-  set search_code = 0
-  set search_void = 0
-  foreach weight 8 4 2 1
-    if $search_void = 0
-      let try = $search_code + $weight
-      set trial_value = "$&try"
-      .include lib/trial.ctl
-      if $trial_valid = 0
-        set search_void = 1
-      end
-      if $trial_fired = 1
-        set search_code = $trial_value
-      end
-    end
-  end
+  set search_dvth = $bis_value
+  .include lib/code_search.ctl
   if $search_void = 0
     echo "code_deck = $search_code"
   else
     echo "void trial at code $trial_value: no deck code"
+  end
+
+  * VTH at which the injection just fires at codes 14 and 15
+  alterparam qhit = 0
+  alterparam injon = 1
+  let lo = $base_v - 2e-3
+  set bis_lo = "$&lo"
+  set bis_hi = $search_dvth
+  alterparam code = 14
+  .include lib/bisect.ctl
+  set end_ok = $bis_ok
+  if $bis_ok = 1
+    set dvth_14 = $bis_value
+    alterparam code = 15
+    .include lib/bisect.ctl
+    set end_ok = $bis_ok
+  end
+  if $end_ok = 1
+    let end_step = $dvth_14 - $bis_value
+    let dvth_end = $bis_value - end_step/2
+    if end_step gt 0
+      set end_dvth = "$&dvth_end"
+      echo "dvth_end_v = $end_dvth"
+      alterparam dvth = $end_dvth
+      .include lib/code_search.ctl
+      if $search_void = 0
+        echo "code_deck_end = $search_code"
+      else
+        echo "void trial at code $trial_value: no deck code at the range end"
+      end
+    else
+      echo "the trip does not rise from code 14 to 15"
+    end
+  else
+    echo "no VTH at codes 14 and 15: the window does not bracket the trip"
   end
 else
   echo "no threshold: the window does not bracket the 1000 e trip point"

@@ -34,6 +34,35 @@ def icarus(sources, top, output, work):
         work / f"{top}.iverilog.log", work)
 
 
+def whole_count(value, name):
+    if value != int(value) or value < 0:
+        raise BenchError(f"{name} = {value:g} is not a count")
+    return int(value)
+
+
+def check_failures(text, tool):
+    """The failures that a self-checking run printed, which must match its
+    'check:' lines, one for each failure."""
+    failures = whole_count(figures(text, ["failures"], required=True)["failures"], f"{tool} failures")
+    reported = sum(1 for line in text.splitlines() if line.startswith("check:"))
+    if reported != failures:
+        raise BenchError(f"{tool} printed {reported} check lines for failures = {failures}")
+    return failures
+
+
+def failure_count(icarus_text, verilator_text, reset_text):
+    """Failures of both self-checking runs with the reset test's value
+    errors, and the unknown outputs after reset."""
+    icarus = check_failures(icarus_text, "Icarus")
+    verilator = check_failures(verilator_text, "Verilator")
+    reset = figures(reset_text, ["unknown_outputs", "reset_value_errors"], required=True)
+    return {"icarus_failures":    icarus,
+            "verilator_failures": verilator,
+            "failures":           icarus + verilator + whole_count(reset["reset_value_errors"],
+                                                                   "reset_value_errors"),
+            "unknown_outputs":    whole_count(reset["unknown_outputs"], "unknown_outputs")}
+
+
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     for path in [*SEARCH, *RESET, PARAMETERS, *LIBRARIES]:
@@ -43,25 +72,21 @@ def main():
 
     # self-checking search, Icarus
     icarus(SEARCH, "islet_model_tb", work / "check.vvp", work)
-    text = run(["vvp", "-n", work / "check.vvp", *check], work / "check_icarus.log", work)
-    icarus_failures = figures(text, ["failures"], required=True)["failures"]
+    icarus_text = run(["vvp", "-n", work / "check.vvp", *check], work / "check_icarus.log", work)
 
     # the same bench, Verilator
     run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
          "-Wno-SPECIFYIGN", "--top-module", "islet_model_tb", "-Mdir", work / "verilated",
          *SEARCH, *LIBRARIES], work / "verilator.log", work)
-    text = run([work / "verilated" / "Vislet_model_tb", *check], work / "check_verilator.log", work)
-    verilator_failures = figures(text, ["failures"], required=True)["failures"]
+    verilator_text = run([work / "verilated" / "Vislet_model_tb", *check],
+                         work / "check_verilator.log", work)
 
     # reset test, Icarus, where unknown values exist
     icarus(RESET, "islet_trim_reset_tb", work / "reset.vvp", work)
-    text = run(["vvp", "-n", work / "reset.vvp"], work / "reset.log", work)
-    reset = figures(text, ["unknown_outputs", "reset_value_errors"], required=True)
+    reset_text = run(["vvp", "-n", work / "reset.vvp"], work / "reset.log", work)
 
-    print(f"icarus_failures = {icarus_failures:g}")
-    print(f"verilator_failures = {verilator_failures:g}")
-    print(f"failures = {icarus_failures + verilator_failures + reset['reset_value_errors']:g}")
-    print(f"unknown_outputs = {reset['unknown_outputs']:g}")
+    for name, value in failure_count(icarus_text, verilator_text, reset_text).items():
+        print(f"{name} = {value}")
     return 0
 
 

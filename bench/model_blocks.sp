@@ -7,10 +7,8 @@ ISLET model blocks: small-signal, step and trip runs for the model's parameters
 * for signals by 1 F to a source that the runs drive. At 1 MHz and above the
 * choke passes under 0.1 % of Cf's current, and in 700 ns under 0.1 pA more.
 * A larger choke defeats the solver's transient fallback for the op. Every cell carries the
-* loads that it has in the channel.
-
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
+* loads that it has in the channel. model.py composes the deck at the row's
+* leakage with the header and cells of the run.
 
 .param ileak=10n qhit=0 thit=1 dvth=0 vref_offset=-0.045 code=8
 .param ikrum=10n itdac=24n dsh=0 injon=0 tinj=1 vcal=0.2
@@ -121,10 +119,9 @@ tran 1n 700n 0 2n
 wrdata step_large.txt v(in)
 destroy all
 
-* Trip of the discriminator against VTH at codes 0, 8 and 15, VTH falling
-* (a rising signal), and at code 8 also rising for the hysteresis. Each sweep
-* starts from the last solution, which keeps its branch and spares the solver
-* a cold start at another code.
+* Trip of the discriminator against VTH at code 8, VTH falling (a rising
+* signal), then rising for the hysteresis. The DAC step comes from pulse
+* thresholds in model.py, not from these sweeps.
 alterparam fb_step=0
 reset
 op
@@ -137,23 +134,14 @@ set sweep_top = "$&top"
 set sweep_bottom = "$&bottom"
 set level = "$&level"
 destroy all
-foreach trip_code 0 8 15
-  let bit0 = $level*(floor($trip_code) - 2*floor($trip_code/2))
-  let bit1 = $level*(floor($trip_code/2) - 2*floor($trip_code/4))
-  let bit2 = $level*(floor($trip_code/4) - 2*floor($trip_code/8))
-  let bit3 = $level*(floor($trip_code/8) - 2*floor($trip_code/16))
-  alter vcode0 dc = bit0
-  alter vcode1 dc = bit1
-  alter vcode2 dc = bit2
-  alter vcode3 dc = bit3
-  dc vvth $sweep_top $sweep_bottom -0.1m
-  let fire_v = 0
-  meas dc fire_v when v(hit)=0.6 rise=1
-  if fire_v > 0
-    echo "fire_$trip_code = $&fire_v"
-  end
-  destroy $curplot
+dc vvth $sweep_top $sweep_bottom -0.1m
+let fire_v = 0
+meas dc fire_v when v(hit)=0.6 rise=1
+if fire_v > 0
+  echo "fire_8 = $&fire_v"
 end
+destroy $curplot
+
 * The release sweep starts with hit high, from a solve that starts there,
 * since a cold op with VTH below the baseline can fail on the comparator.
 alterparam hit_start = $level

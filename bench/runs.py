@@ -43,6 +43,13 @@ def figures(text, names, required=False):
     return found
 
 
+def percent_error(value, reference):
+    """|value - reference| as a percentage of the reference."""
+    if not (math.isfinite(value) and math.isfinite(reference)) or reference <= 0:
+        raise BenchError(f"no error of {value!r} against a reference of {reference!r}")
+    return 100 * abs(value - reference) / reference
+
+
 def nominal_header(text):
     """The header with each mismatch library section replaced by its nominal one."""
     lines = []
@@ -172,14 +179,15 @@ def slope(times, values, start, stop):
 # ------------------------------------------------------------------------------
 
 BLOCK_FIGURES = ["c_total", "c_f", "gain_re", "gain_im", "c_fb_total", "in_re", "y_out",
-                 "c_out_own", "baseline_v", "fire_0", "fire_8", "fire_15", "release_8"]
+                 "c_out_own", "fire_8", "release_8"]
 STEP_SMALL = 2e-3
 STEP_AT = 10.5e-9
 
 
 def block_parameters(blocks, work):
     """The preamplifier and Krummenacher parameters of islet_model, and the
-    discriminator's trip in volts, from what model_blocks.sp printed and wrote."""
+    discriminator's hysteresis in volts, from what model_blocks.sp printed
+    and wrote."""
     omega = 2 * math.pi * 1e6
     c_total = blocks["c_total"]
     c_f = blocks["c_f"]
@@ -212,18 +220,51 @@ def block_parameters(blocks, work):
         if not value > 0 and name != "c_x":
             raise BenchError(f"the block runs give {name} = {value:.4g}")
 
-    # trip over VTH, positive when the output must rise above VTH
-    base = blocks["baseline_v"]
-    trip = {code: base - blocks[f"fire_{code}"] for code in (0, 8, 15)}
-    if not trip[0] < trip[8] < trip[15]:
-        raise BenchError("the trip does not rise with the code: " + str(trip))
-    trip_v = {
-        "step_v": (trip[15] - trip[0]) / 15,
-        "hyst_v": trip[8] - (base - blocks["release_8"]),
-    }
-    if not trip_v["hyst_v"] > 0:
-        raise BenchError(f"no hysteresis: {trip_v['hyst_v']:.4g} V")
-    return found, trip_v
+    # hysteresis at code 8, from the DC trip and release against VTH
+    hyst_v = blocks["release_8"] - blocks["fire_8"]
+    if not hyst_v > 0:
+        raise BenchError(f"no hysteresis: {hyst_v:.4g} V")
+    return found, hyst_v
+
+
+# ------------------------------------------------------------------------------
+# Pulse thresholds on the channel
+# ------------------------------------------------------------------------------
+
+DAC_CODES = (0, 8, 15)
+
+
+def references(work, header):
+    """VREF and the VTH of a 1000 e threshold at code 8 on a run without
+    mismatch, written for trim.sp; returns both in volts."""
+    work = Path(work)
+    (work / "nominal_header.spice").write_text(nominal_header(header))
+    text = simulate(BENCH / "trim_references.sp", work / "references.log", work)
+    found = figures(text, ["vref_v", "dvth_v"], required=True)
+    vref = found["vref_v"]
+    vth = vref + found["dvth_v"]
+    (work / "references.spice").write_text(f".param vref_fixed={vref!r} vth_fixed={vth!r}\n")
+    return vref, vth
+
+
+def pulse_threshold(work, code, name):
+    """Charge of the sensor hit that just fires at one code, in electrons,
+    at the VTH of references()."""
+    work = Path(work)
+    (work / "code.spice").write_text(f".param code={code}\n")
+    text = simulate(BENCH / "trim.sp", work / f"{name}.log", work)
+    return figures(text, ["threshold_e"], required=True)["threshold_e"]
+
+
+def dac_steps(thresholds):
+    """DAC steps in electrons below and above code 8, from pulse thresholds
+    {code: electrons} at codes 0, 8 and 15."""
+    if sorted(thresholds) != list(DAC_CODES):
+        raise BenchError(f"thresholds at codes {sorted(thresholds)}, not {list(DAC_CODES)}")
+    low, middle, high = (thresholds[code] for code in DAC_CODES)
+    if not low < middle < high:
+        raise BenchError("the pulse threshold does not rise with the code: " + str(thresholds))
+    return (middle - low) / 8, (high - middle) / 7
 
 
 # ------------------------------------------------------------------------------
@@ -234,12 +275,33 @@ MODEL_ORDER = ["c_in", "c_f", "c_x", "c_out", "g_m", "r_out", "i_half", "g_k", "
                "omega_slow", "enc_e", "hyst_e", "q_inj_e", "q_pulse_e"]
 
 
-def write_parameters(path, values):
+def write_parameters(path, values, header=()):
+    """The parameter file of islet_model_tb, after comment lines of header."""
     missing = [name for name in MODEL_ORDER if name not in values]
     if missing:
         raise BenchError("model parameters missing: " + ", ".join(missing))
     width = max(map(len, MODEL_ORDER))
-    Path(path).write_text("".join(f"{name:<{width}} {values[name]!r}\n" for name in MODEL_ORDER))
+    lines = [f"# {line}\n" for line in header]
+    lines += [f"{name:<{width}} {values[name]!r}\n" for name in MODEL_ORDER]
+    Path(path).write_text("".join(lines))
+
+
+def read_parameters(path):
+    """{name: value} of a parameter file, every parameter exactly once."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != 2 or fields[0] not in MODEL_ORDER or not NUMBER.fullmatch(fields[1]):
+            raise BenchError(f"unreadable parameter line in {Path(path).name}: {line!r}")
+        if fields[0] in values:
+            raise BenchError(f"{fields[0]} twice in {Path(path).name}")
+        values[fields[0]] = float(fields[1])
+    missing = [name for name in MODEL_ORDER if name not in values]
+    if missing:
+        raise BenchError(f"{Path(path).name} lacks " + ", ".join(missing))
+    return values
 
 
 def run_model(work, mode, log, *arguments):
@@ -255,30 +317,65 @@ def run_model(work, mode, log, *arguments):
     return text
 
 
-PIXEL_LINE = re.compile(r"pixel (\d+) thr8_e (\S+) step_e (\S+) code (\d+) final_e (\S+) half_e (\S+)")
+PIXEL_LINE = re.compile(r"pixel (\d+) thr8_e (\S+) step_low_e (\S+) step_high_e (\S+) code (\d+) "
+                        r"final_e (\S+) half_e (\S+)")
+PIXEL_FIELDS = {"thr8_e": 2, "step_low_e": 3, "step_high_e": 4, "final_e": 6, "half_e": 7}
 
 
-def searched(text, charge_e):
-    """Pixels of a search run and those whose final threshold lies more than
-    one DAC step from the injected charge: (pixels, failures, codes). The
-    final threshold of a noisy pixel is its charge of half occupancy."""
+def search_rows(text):
+    """The pixel lines of a search run, as dicts of thr8_e, the two DAC
+    steps, code, final_e (noiseless) and half_e (half occupancy), checked
+    against the printed count."""
     rows = []
     for line in text.splitlines():
         if not line.startswith("pixel "):
             continue
         match = PIXEL_LINE.fullmatch(line.strip())
-        if match is None or not all(NUMBER.fullmatch(match.group(index)) for index in (2, 3, 5, 6)):
+        if match is None or not all(NUMBER.fullmatch(match.group(index))
+                                    for index in PIXEL_FIELDS.values()):
             raise BenchError(f"unreadable pixel line: {line!r}")
-        rows.append(match)
+        row = {name: float(match.group(index)) for name, index in PIXEL_FIELDS.items()}
+        row["code"] = int(match.group(5))
+        rows.append(row)
     count = figures(text, ["pixels"], required=True)["pixels"]
     if count != len(rows) or not rows:
         raise BenchError(f"{len(rows)} pixel lines for pixels = {count:g}")
-    failures = 0
-    codes = []
-    for match in rows:
-        step_e = float(match.group(3))
-        final_e = float(match.group(6))
-        codes.append(int(match.group(4)))
-        if abs(final_e - charge_e) > step_e:
-            failures += 1
-    return len(rows), failures, codes
+    return rows
+
+
+def code_step(row):
+    """The DAC step on the side of code 8 where the pixel's code lies."""
+    return row["step_low_e"] if row["code"] < 8 else row["step_high_e"]
+
+
+def converged(row, charge_e):
+    """Whether a searched pixel ends at half occupancy within one DAC step of
+    the injected charge or, when the charge lies beyond the DAC's reach, at
+    the end code on that side."""
+    if abs(row["half_e"] - charge_e) <= code_step(row):
+        return True
+    offset_e = row["final_e"] - row["half_e"]
+    lowest_e = row["thr8_e"] - 8 * row["step_low_e"] - offset_e
+    highest_e = row["thr8_e"] + 7 * row["step_high_e"] - offset_e
+    if charge_e < lowest_e:
+        return row["code"] == 0
+    if charge_e > highest_e:
+        return row["code"] == 15
+    return False
+
+
+def searched(text, charge_e):
+    """Pixels of a search run, those not converged, and the codes:
+    (pixels, failures, codes)."""
+    rows = search_rows(text)
+    failures = sum(1 for row in rows if not converged(row, charge_e))
+    return len(rows), failures, [row["code"] for row in rows]
+
+
+def model_offset(trimmed_e, final_e, step_e):
+    """Threshold on transistors less the model's at the same code, in
+    electrons and in DAC steps."""
+    if not step_e > 0:
+        raise BenchError(f"DAC step of {step_e!r} e")
+    offset_e = trimmed_e - final_e
+    return offset_e, offset_e / step_e

@@ -2,10 +2,12 @@ ISLET trim: threshold of one mismatch sample at one code
 * ------------------------------------------------------------------------------
 * trim.sp : trip charge of a sensor hit at the code of the run
 * ------------------------------------------------------------------------------
-* Run by trim.py after trim_references.sp, once at code 8 for the raw
-* threshold and once at the code that islet_trim found. VREF and VTH are one
-* fixed setting for every sample, as on a chip, taken from the bench generator
-* on a run without mismatch with VTH at 1000 e for code 8.
+* Run by trim.py and model.py after trim_references.sp, at codes 0, 8 and 15
+* for the DAC step and, in the trim bench, at the code that islet_trim found.
+* VREF and VTH are one fixed setting for every sample, as on a chip, taken
+* from the bench generator on a run without mismatch with VTH at 1000 e for
+* code 8. The window reaches from no charge, since code 0 of a low sample
+* lies near 100 e.
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -51,9 +53,9 @@ set trial_step = "0.5n 320n 0 1n"
 set edge_from = 50n
 set edge_to = 320n
 set bis_param = qhit
-set bis_lo = 100
-set bis_hi = 1900
-set bis_steps = 8
+set bis_lo = 0
+set bis_hi = 2000
+set bis_steps = 9
 
 .include lib/bisect.ctl
 if $bis_ok = 1

@@ -2,8 +2,9 @@ ISLET trim references: VREF and VTH for a 1000 e threshold without mismatch
 * ------------------------------------------------------------------------------
 * trim_references.sp : bench VREF and the 1000 e VTH, nominal
 * ------------------------------------------------------------------------------
-* Run by trim.py with the kit's nominal libraries in place of the sample's
-* mismatch libraries, so that every sample gets the same VREF and VTH.
+* Run by trim.py and model.py with the kit's nominal libraries in place of
+* the sample's mismatch libraries, so that every sample gets the same VREF
+* and VTH.
 
 .include $SIGNOFF_DIR/nominal_header.spice
 .include $SIGNOFF_NETLIST

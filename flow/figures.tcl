@@ -1,5 +1,5 @@
 # ==============================================================================
-# figures.tcl : worst slack and violation count after finish
+# figures.tcl : slack per corner and DRC report after finish
 # ==============================================================================
 
 set platform $::env(FLOW_HOME)/platforms/ihp-sg13g2
@@ -24,17 +24,16 @@ read_sdc  $final/6_final.sdc
 read_spef -corner slow $final/6_final.spef
 read_spef -corner fast $final/6_final.spef
 
-set setup {}
-set hold  {}
 foreach corner {slow fast} {
-  lappend setup [sta::worst_slack -corner $corner -max]
-  lappend hold  [sta::worst_slack -corner $corner -min]
+  puts [format "setup_slack_%s_ns = %.4f" $corner [sta::worst_slack -corner $corner -max]]
+  puts [format "hold_slack_%s_ns = %.4f" $corner [sta::worst_slack -corner $corner -min]]
 }
 report_checks -path_delay min_max -group_path_count 2 -format full_clock_expanded
 
 # ------------------------------------------------------------------------------
 # Routing and antenna violations
 # ------------------------------------------------------------------------------
+# figures.py counts the routing violations of the report and sums the figures.
 
 set drc_file $::env(REPORT_DIR)/final_drc.rpt
 file delete -force $drc_file
@@ -43,22 +42,4 @@ if {![file exists $drc_file]} {
   puts "flow: check_drc wrote no $drc_file"
   exit 1
 }
-set drc    0
-set stream [open $drc_file]
-foreach line [split [read $stream] "\n"] {
-  if {[string match "*violation type:*" $line]} {
-    incr drc
-  }
-}
-close $stream
-set antennas [check_antennas -report_file $::env(REPORT_DIR)/final_antennas.log]
-puts "drc_violations = $drc"
-puts "antenna_violations = $antennas"
-
-# ------------------------------------------------------------------------------
-# Figures
-# ------------------------------------------------------------------------------
-
-puts [format "setup_slack_ns = %.4f" [tcl::mathfunc::min {*}$setup]]
-puts [format "hold_slack_ns = %.4f" [tcl::mathfunc::min {*}$hold]]
-puts "violations = [expr {$drc + $antennas}]"
+puts "antenna_violations = [check_antennas -report_file $::env(REPORT_DIR)/final_antennas.log]"

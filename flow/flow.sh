@@ -35,7 +35,8 @@ fi
 # ------------------------------------------------------------------------------
 
 # The count holds routing and antenna violations only. Density and fill
-# coverage, which only KLayout's deck (make drc) checks, are left out.
+# coverage, which only KLayout's deck (make drc) checks, are left out. The
+# script's exit status is the bench's.
 figures=$work/figures.log
 FINAL_DIR=$results REPORT_DIR=$reports \
   openroad -exit -no_init -threads 1 "$root/flow/figures.tcl" > "$figures" 2>&1 || {
@@ -44,14 +45,4 @@ FINAL_DIR=$results REPORT_DIR=$reports \
   exit 1
 }
 
-status=0
-for name in setup_slack_ns hold_slack_ns violations; do
-  line=$(grep -E "^$name = -?[0-9.]+(e-?[0-9]+)?$" "$figures" | tail -n 1) || true
-  if [[ -z "$line" ]]; then
-    echo "flow: no figure $name in $figures" >&2
-    status=1
-  else
-    echo "$line"
-  fi
-done
-exit $status
+python3 "$root/flow/figures.py" "$figures" "$reports/final_drc.rpt"

@@ -28,7 +28,8 @@ module islet_model (
     input  real        noise_v,     // output noise, ENC times gain (V rms)
     input  real        tau_noise,   // its correlation time, the integral (s)
     input  real        vth_v,       // trip over the baseline at code 8 (V)
-    input  real        step_v,      // DAC step (V)
+    input  real        step_low_v,  // DAC step below code 8 (V)
+    input  real        step_high_v, // DAC step above code 8 (V)
     input  real        hyst_v,      // hysteresis (V)
     input  int         seed,
 
@@ -136,7 +137,7 @@ module islet_model (
     task automatic discriminate();
         real level;
         level = v_out + noise;
-        trip  = vth_v + (real'(code) - 8.0) * step_v;
+        trip  = vth_v + (real'(code) - 8.0) * (code < 4'd8 ? step_low_v : step_high_v);
         if (!hit && level > trip)
             hit = 1'b1;
         else if (hit && level < trip - hyst_v)

@@ -28,7 +28,7 @@ module islet_model_tb;
     // model parameters, from the parameter file
     real c_in, c_f, c_x, c_out, g_m, r_out, i_half, g_k, tau_k, omega_slow;
     real tau_noise, enc_e, hyst_e, q_inj_e, q_pulse_e;
-    real charge, noise_v, vth_v, step_v, hyst_v;
+    real charge, noise_v, vth_v, step_low_v, step_high_v, hyst_v;
     int  seed;
 
     assign inj  = bench_drives ? bench_inject : trim_inject;
@@ -67,7 +67,8 @@ module islet_model_tb;
         .noise_v    (noise_v),
         .tau_noise  (tau_noise),
         .vth_v      (vth_v),
-        .step_v     (step_v),
+        .step_low_v (step_low_v),
+        .step_high_v(step_high_v),
         .hyst_v     (hyst_v),
         .seed       (seed),
         .v_out      (v_out)
@@ -196,25 +197,33 @@ module islet_model_tb;
 
     real per_electron;
 
-    // the model's own gain, from a pulse of q_pulse_e without noise
+    // The model's own gain, from a pulse of q_pulse_e without noise, for the
+    // gain figure. Thresholds lie near the injected charge, where the return
+    // compresses the pulse less, so they are scaled by the gain at q_inj_e.
     task automatic calibrate();
-        real  peak, peak_ns;
+        real  peak, peak_ns, tau_pulse;
         logic fired;
-        noise_v = 0.0;
-        hyst_v  = 0.0;
-        step_v  = 0.0;
-        vth_v   = 1.0;
+        noise_v     = 0.0;
+        hyst_v      = 0.0;
+        step_low_v  = 0.0;
+        step_high_v = 0.0;
+        vth_v       = 1.0;
         #1000;
         charge = q_pulse_e;
         pulse(fired, peak, peak_ns);
-        per_electron = peak / q_pulse_e;
+        $display("gain_mv_fc = %.6g", 1e3 * peak / q_pulse_e / (Q_E * 1e15));
+        $display("peaking_ns = %.6g", peak_ns);
 
         // The output noise is the input noise through the same response, so
         // its correlation time is that of the pulse.
-        tau_noise = area * area / (2.0 * energy);
-        $display("gain_mv_fc = %.6g", 1e3 * per_electron / (Q_E * 1e15));
-        $display("peaking_ns = %.6g", peak_ns);
+        tau_pulse = area * area / (2.0 * energy);
+        #20000;
+        charge = q_inj_e;
+        pulse(fired, peak, peak_ns);
+        per_electron = peak / q_inj_e;
+        tau_noise    = tau_pulse;
         $display("tau_noise_ns = %.6g", 1e9 * tau_noise);
+        $display("trip_gain_mv_fc = %.6g", 1e3 * per_electron / (Q_E * 1e15));
         #20000;
     endtask
 
@@ -268,10 +277,29 @@ module islet_model_tb;
                       real'(bit_hits) / real'(bit_injections));
         end
 
-    // the search on each pixel of +pixels, one "thr8_e step_e" a line
+    // The half-occupancy threshold lies below the noiseless one by an offset
+    // that the noise and the pulse shape set, the same for every pixel. It is
+    // measured once, on a pixel trimmed to the charge, with count injections
+    // a step, and taken off each pixel's noiseless threshold, where a
+    // bisection of each pixel would add its own error.
+    task automatic noise_offset(input int count, output real offset_e);
+        real final_e, half_e;
+        vth_v       = q_inj_e * per_electron;
+        hyst_v      = hyst_e * per_electron;
+        step_low_v  = 0.0;
+        step_high_v = 0.0;
+        noise_v     = 0.0;
+        threshold(final_e);
+        noise_v = enc_e * per_electron;
+        threshold_half(final_e, count, half_e);
+        offset_e = final_e - half_e;
+        $display("noise_offset_e = %.3f", offset_e);
+    endtask
+
+    // the search on each pixel of +pixels, one "thr8_e step_low_e step_high_e" a line
     task automatic search();
         string pixels, trace;
-        real   thr8_e, step_e, final_e, half_e, offset_e;
+        real   thr8_e, step_low_e, step_high_e, final_e, half_e, offset_e;
         int    fd, count, pixel;
         if (!$value$plusargs("pixels=%s", pixels))
             $fatal(1, "no +pixels");
@@ -288,33 +316,21 @@ module islet_model_tb;
             trace_code  = 4'hx;
         end
 
-        // The half-occupancy threshold lies below the noiseless one by an
-        // offset that the noise and the pulse shape set, the same for every
-        // pixel. It is measured once, on a pixel trimmed to the charge, with
-        // 2000 injections a step, and taken off each pixel's noiseless
-        // threshold, where a bisection of each pixel would add its own error.
-        vth_v   = q_inj_e * per_electron;
-        hyst_v  = hyst_e * per_electron;
-        step_v  = 0.0;
-        noise_v = 0.0;
-        threshold(final_e);
-        noise_v = enc_e * per_electron;
-        threshold_half(final_e, 2000, half_e);
-        offset_e = final_e - half_e;
-        $display("noise_offset_e = %.3f", offset_e);
+        noise_offset(2000, offset_e);
 
         pixel = 0;
         rst_n = 1'b1;
         while (!$feof(fd)) begin
             traced_pixel = pixel;
-            count = $fscanf(fd, "%f %f\n", thr8_e, step_e);
-            if (count != 2)
+            count = $fscanf(fd, "%f %f %f\n", thr8_e, step_low_e, step_high_e);
+            if (count != 3)
                 $fatal(1, "unreadable pixel line %0d in %s", pixel + 1, pixels);
 
-            // the pixel's trip and DAC step at the model's gain
-            vth_v  = thr8_e * per_electron;
-            step_v = step_e * per_electron;
-            hyst_v = hyst_e * per_electron;
+            // the pixel's trip and DAC steps at the model's gain
+            vth_v       = thr8_e * per_electron;
+            step_low_v  = step_low_e * per_electron;
+            step_high_v = step_high_e * per_electron;
+            hyst_v      = hyst_e * per_electron;
 
             // search against the noisy model
             charge  = q_inj_e;
@@ -331,8 +347,8 @@ module islet_model_tb;
             noise_v = 0.0;
             threshold(final_e);
             half_e = final_e - offset_e;
-            $display("pixel %0d thr8_e %.3f step_e %.3f code %0d final_e %.3f half_e %.3f",
-                     pixel, thr8_e, step_e, trim_code, final_e, half_e);
+            $display("pixel %0d thr8_e %.3f step_low_e %.3f step_high_e %.3f code %0d final_e %.3f half_e %.3f",
+                     pixel, thr8_e, step_low_e, step_high_e, trim_code, final_e, half_e);
             pixel = pixel + 1;
             #20000;
         end
@@ -371,21 +387,26 @@ module islet_model_tb;
 
     task automatic check();
         real  offsets [5] = '{0.0, 180.0, -240.0, 700.0, -700.0};
-        real  step_e, thr8_e, final_e;
+        real  step_low_e, step_high_e, step_e, thr8_e, final_e, half_e, offset_e;
         int   index, expected;
 
-        step_e = 66.0;
+        // 500 injections a step keep the Icarus run short; the offset's own
+        // error of about 8 e is small against the step
+        noise_offset(500, offset_e);
+        step_low_e  = 62.0;
+        step_high_e = 70.0;
         rst_n  = 1'b1;
         gated_edges = 0;
         #5000;
 
         for (index = 0; index < 5; index = index + 1) begin
-            thr8_e = q_inj_e + offsets[index];
-            vth_v  = thr8_e * per_electron;
-            step_v = step_e * per_electron;
-            hyst_v = hyst_e * per_electron;
-            charge  = q_inj_e;
-            noise_v = enc_e * per_electron;
+            thr8_e      = q_inj_e + offsets[index];
+            vth_v       = thr8_e * per_electron;
+            step_low_v  = step_low_e * per_electron;
+            step_high_v = step_high_e * per_electron;
+            hyst_v      = hyst_e * per_electron;
+            charge      = q_inj_e;
+            noise_v     = enc_e * per_electron;
 
             injections   = 0;
             bench_drives = 1'b0;
@@ -409,22 +430,26 @@ module islet_model_tb;
                 $display("check: %0d injections in a search", injections);
             end
 
+            // The search aims at half occupancy, so that threshold is judged,
+            // within the step on the side of the code reached.
             noise_v = 0.0;
             threshold(final_e);
-            if (offsets[index] > 8 * step_e)
+            half_e = final_e - offset_e;
+            step_e = trim_code < 4'd8 ? step_low_e : step_high_e;
+            if (offsets[index] - offset_e > 8 * step_low_e)
                 expected = 0;
-            else if (offsets[index] < -8 * step_e)
+            else if (offsets[index] - offset_e < -7 * step_high_e)
                 expected = 15;
             else
                 expected = -1;
             if (expected >= 0 ? trim_code != expected
-                              : (final_e - q_inj_e > step_e || q_inj_e - final_e > step_e)) begin
+                              : (half_e - q_inj_e > step_e || q_inj_e - half_e > step_e)) begin
                 failures = failures + 1;
-                $display("check: offset %.0f e ends at code %0d, threshold %.1f e for %.1f e",
-                         offsets[index], trim_code, final_e, q_inj_e);
+                $display("check: offset %.0f e ends at code %0d, half occupancy at %.1f e for %.1f e",
+                         offsets[index], trim_code, half_e, q_inj_e);
             end
-            $display("pixel %0d thr8_e %.3f step_e %.3f code %0d final_e %.3f",
-                     index, thr8_e, step_e, trim_code, final_e);
+            $display("pixel %0d thr8_e %.3f code %0d final_e %.3f half_e %.3f",
+                     index, thr8_e, trim_code, final_e, half_e);
             #20000;
         end
 

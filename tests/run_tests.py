@@ -111,22 +111,18 @@ def load_script(name):
     return module
 
 
-def load_trim():
-    return load_script("trim")
-
-
 def raises(function, *args, **keywords):
     """Whether the script's function stopped with its BenchError."""
-    trim = load_trim()
+    runs = load_script("runs")
     try:
-        getattr(trim, function)(*args, **keywords)
-    except trim.BenchError:
+        getattr(runs, function)(*args, **keywords)
+    except runs.BenchError:
         return True
     return False
 
 
 def trim_figures_known():
-    found = load_trim().figures(SAMPLE_OUTPUT, ["raw_e", "code", "trimmed_e"])
+    found = load_script("runs").figures(SAMPLE_OUTPUT, ["raw_e", "code", "trimmed_e"])
     expected = {"raw_e": 1587.11, "code": 3.0, "trimmed_e": 940.235}
     return [] if found == expected else [f"read {found}, expected {expected}"]
 
@@ -144,7 +140,7 @@ def trim_figures_missing():
     faults = []
     if not raises("figures", SAMPLE_OUTPUT, ["vref_v", "dvth_v"], required=True):
         faults.append("missing references were not an error")
-    found = load_trim().figures("code = 3\n", ["raw_e", "code", "trimmed_e"])
+    found = load_script("runs").figures("code = 3\n", ["raw_e", "code", "trimmed_e"])
     if found != {"code": 3.0}:
         faults.append(f"read {found} from a run that printed only the code")
     return faults
@@ -152,7 +148,7 @@ def trim_figures_missing():
 
 def trim_header_nominal():
     faults = []
-    nominal = load_trim().nominal_header(MISMATCH_HEADER)
+    nominal = load_script("runs").nominal_header(MISMATCH_HEADER)
     for line in [".lib /kit/cornerMOSlv.lib mos_tt", ".lib /kit/cornerRES.lib res_typ",
                  ".lib /kit/cornerDIO.lib dio_tt", ".option seed=4"]:
         if line not in nominal.splitlines():
@@ -375,38 +371,125 @@ def model_table_garbled():
 
 
 def search_output(rows):
-    lines = [f"pixel {index} thr8_e {thr:.3f} step_e {step:.3f} code {code} "
-             f"final_e {final + 40:.3f} half_e {final:.3f}"
-             for index, (thr, step, code, final) in enumerate(rows)]
+    lines = [f"pixel {index} thr8_e {thr:.3f} step_low_e {low:.3f} step_high_e {high:.3f} code {code} "
+             f"final_e {final:.3f} half_e {final - 40:.3f}"
+             for index, (thr, low, high, code, final) in enumerate(rows)]
     return "\n".join(lines + [f"pixels = {len(rows)}"]) + "\n"
 
 
 def model_searched_known():
+    """Pixels within reach must end within a step of the charge at half
+    occupancy, those beyond it at the end code; the step is the one on the
+    code's side of 8."""
     runs = load_script("runs")
     faults = []
-    inside = (1000.0, 66.0, 8, 1040.0)
-    high = (900.0, 66.0, 10, 1070.0)
-    low = (1100.0, 50.0, 6, 945.0)
-    for order in ([inside, high, low], [low, inside, high], [high, low, inside]):
+    inside = (1000.0, 66.0, 70.0, 8, 1040.0)
+    high = (900.0, 66.0, 66.0, 10, 1110.0)
+    low = (1100.0, 50.0, 50.0, 6, 985.0)
+    near_low = (1100.0, 70.0, 50.0, 6, 980.0)
+    beyond_top = (400.0, 60.0, 60.0, 15, 820.0)
+    beyond_short = (400.0, 60.0, 60.0, 14, 760.0)
+    beyond_bottom = (1700.0, 60.0, 60.0, 0, 1220.0)
+    every = [inside, high, low, near_low, beyond_top, beyond_short, beyond_bottom]
+    for order in (every, every[::-1], every[3:] + every[:3]):
         pixels, failures, codes = runs.searched(search_output(order), 1000.0)
-        if (pixels, failures) != (3, 2):
-            faults.append(f"{pixels} pixels and {failures} failures, 3 and 2 expected")
-        if sorted(codes) != [6, 8, 10]:
+        if (pixels, failures) != (7, 3):
+            faults.append(f"{pixels} pixels and {failures} failures, 7 and 3 expected")
+        if sorted(codes) != [0, 6, 6, 8, 10, 14, 15]:
             faults.append(f"codes {codes}")
     text = search_output([inside, high])
-    for garbled in [text.replace("half_e 1040.000", "half_e nan"),
-                    text.replace("pixels = 2", "pixels = 3"),
-                    text.replace("code 8", "code eight"),
-                    text.replace("pixels = 2\n", "")]:
-        if not runs_raises("searched", garbled, 1000.0):
-            faults.append(f"garbled search output was read: {garbled!r}")
+    for garbled, error in [(text.replace("half_e 1000.000", "half_e nan"), "unreadable pixel line"),
+                           (text.replace("pixels = 2", "pixels = 3"), "2 pixel lines"),
+                           (text.replace("code 8", "code eight"), "unreadable pixel line"),
+                           (text.replace("step_high_e 70.000 ", ""), "unreadable pixel line"),
+                           (text.replace("pixels = 2\n", ""), "not printed: pixels")]:
+        faults += runs_error("searched", error, garbled, 1000.0)
+    return faults
+
+
+def runs_error(function, expected, *args, **keywords):
+    """A negative case: the routine of runs.py must stop with a BenchError
+    whose text holds the expected words."""
+    runs = load_script("runs")
+    try:
+        getattr(runs, function)(*args, **keywords)
+    except runs.BenchError as fault:
+        if expected not in str(fault):
+            return [f"{function} stopped with {str(fault)!r}, not {expected!r}"]
+        return []
+    return [f"{function} passed input that must fail with {expected!r}"]
+
+
+def model_steps_known():
+    runs = load_script("runs")
+    faults = []
+    low, high = runs.dac_steps({0: 420.0, 8: 1080.0, 15: 1697.0})
+    if abs(low - 82.5) > 1e-9 or abs(high - 88.142857) > 1e-5:
+        faults.append(f"steps {low:.6g} and {high:.6g}, 82.5 and 88.1429 expected")
+    low, high = runs.dac_steps({15: 1259.76, 0: 263.672, 8: 771.485})
+    if abs(low - 63.4766) > 1e-3 or abs(high - 69.75357) > 1e-3:
+        faults.append(f"steps {low:.6g} and {high:.6g} from thresholds given out of order")
+    faults += runs_error("dac_steps", "does not rise", {0: 1697.0, 8: 1080.0, 15: 420.0})
+    faults += runs_error("dac_steps", "does not rise", {0: 420.0, 8: 1800.0, 15: 1697.0})
+    faults += runs_error("dac_steps", "thresholds at codes", {0: 420.0, 15: 1697.0})
+    return faults
+
+
+def model_offset_known():
+    runs = load_script("runs")
+    faults = []
+    for trimmed, final, step, expected in [(1041.02, 1023.19, 66.3365, (17.83, 0.268781)),
+                                           (1023.19, 1041.02, 88.0, (-17.83, -0.202614))]:
+        found = runs.model_offset(trimmed, final, step)
+        if abs(found[0] - expected[0]) > 1e-6 or abs(found[1] - expected[1]) > 1e-5:
+            faults.append(f"offset {found}, {expected} expected")
+    faults += runs_error("model_offset", "DAC step", 1041.02, 1023.19, 0.0)
+    return faults
+
+
+def model_errors_known():
+    """The gain and injected-charge errors of the model bench: the second
+    argument is the reference, so the two orders differ."""
+    runs = load_script("runs")
+    faults = []
+    for value, reference, expected in [(152.98, 148.63, 2.926731), (148.63, 152.98, 2.843509),
+                                       (1000.1, 1005.6, 0.546937)]:
+        found = runs.percent_error(value, reference)
+        if abs(found - expected) > 1e-5:
+            faults.append(f"{value} against {reference} gave {found:.6g} %, {expected} expected")
+    faults += runs_error("percent_error", "no error of", 152.98, 0.0)
+    faults += runs_error("percent_error", "no error of", float("nan"), 148.63)
+    return faults
+
+
+def model_spread_goal():
+    model = load_script("model")
+    faults = []
+    if model.raw_spread_goal() != 180.0:
+        faults.append(f"the raw-spread goal read as {model.raw_spread_goal()}, 180 expected")
+    with tempfile.TemporaryDirectory() as folder:
+        for text, expected in [('[[goal]]\nfigure = "spec.dispersion"\nmax = 180\n', "no single goal"),
+                               ('[[goal]]\nfigure = "spec.dispersion_raw"\nmax = "wide"\n', "no single goal"),
+                               ('[[goal]\nfigure = "spec.dispersion_raw"\n', "is not TOML")]:
+            path = Path(folder) / "islet.toml"
+            path.write_text(text)
+            try:
+                model.raw_spread_goal(path)
+                faults.append(f"{text!r} gave a spread")
+            except model.BenchError as fault:
+                if expected not in str(fault):
+                    faults.append(f"{text!r} stopped with {str(fault)!r}")
+        try:
+            model.raw_spread_goal(Path(folder) / "absent.toml")
+            faults.append("a missing configuration gave a spread")
+        except OSError:
+            pass
     return faults
 
 
 BLOCKS = {"c_total": 175e-15, "c_f": 5.6e-15, "gain_re": -100.0, "gain_im": 20.0,
           "c_fb_total": 62e-15, "in_re": 0.022, "y_out": 1.2e-6, "c_out_own": 26e-15,
-          "baseline_v": 0.43, "fire_0": 0.439, "fire_8": 0.4265, "fire_15": 0.4154,
-          "release_8": 0.4309}
+          "fire_8": 0.4265, "release_8": 0.4309}
 
 
 def model_blocks_known():
@@ -418,7 +501,7 @@ def model_blocks_known():
                                          "step_large.txt": (3.0e4, 30e-9, 0.0)}.items():
             times, values = step_trace(rate, tau, curve)
             (work / name).write_text("".join(f" {t:.6e}  {v:.9e}\n" for t, v in zip(times, values)))
-        found, trip = runs.block_parameters(BLOCKS, work)
+        found, hyst_v = runs.block_parameters(BLOCKS, work)
         expected = {"c_in": 169.4e-15, "c_f": 5.6e-15, "c_x": -1.75e-15,
                     "g_m": 100.0 * 1.2e-6 + 20.0 * 2 * math.pi * 1e6 * 26e-15,
                     "r_out": 1 / 1.2e-6, "g_k": 700.0 * 175e-15 / 2e-3, "tau_k": 30e-9,
@@ -426,18 +509,11 @@ def model_blocks_known():
         for name, value in expected.items():
             if abs(found[name] / value - 1) > 0.03:
                 faults.append(f"{name} = {found[name]:.4g}, {value:.4g} expected")
-        if abs(trip["step_v"] - (0.439 - 0.4154) / 15) > 1e-6:
-            faults.append(f"DAC step {trip['step_v']:.4g} V")
-        if abs(trip["hyst_v"] - (0.4309 - 0.4265)) > 1e-6:
-            faults.append(f"hysteresis {trip['hyst_v']:.4g} V")
-        swapped = dict(BLOCKS, fire_0=BLOCKS["fire_15"], fire_15=BLOCKS["fire_0"])
-        if not runs_raises("block_parameters", swapped, work):
-            faults.append("a DAC whose trip falls with the code was passed")
-        if not runs_raises("block_parameters", dict(BLOCKS, release_8=0.42), work):
-            faults.append("a release above the trip was passed")
+        if abs(hyst_v - (0.4309 - 0.4265)) > 1e-6:
+            faults.append(f"hysteresis {hyst_v:.4g} V")
+        faults += runs_error("block_parameters", "no hysteresis", dict(BLOCKS, release_8=0.42), work)
         (work / "step_small.txt").unlink()
-        if not runs_raises("block_parameters", BLOCKS, work):
-            faults.append("a missing step trace was passed")
+        faults += runs_error("block_parameters", "no data", BLOCKS, work)
     return faults
 
 
@@ -451,15 +527,16 @@ def model_threshold_known():
     faults = []
     with tempfile.TemporaryDirectory() as folder:
         work = Path(folder)
-        (work / "pixels.txt").write_text("1180 66\n840 50\n")
+        (work / "pixels.txt").write_text("1180 66 66\n840 44 56\n")
         run = subprocess.run([str(binary), f"+params={CASES / 'model_typical.par'}", "+mode=search",
                               f"+pixels={work / 'pixels.txt'}", "+seed=5"],
                              capture_output=True, text=True, timeout=300)
-        found = re.findall(r"pixel \d+ thr8_e (\S+) step_e (\S+) code (\d+) final_e (\S+) half_e (\S+)",
-                           run.stdout)
+        found = re.findall(r"pixel \d+ thr8_e (\S+) step_low_e (\S+) step_high_e (\S+) code (\d+) "
+                           r"final_e (\S+) half_e (\S+)", run.stdout)
         if run.returncode != 0 or len(found) != 2:
             return [f"the search run failed: {run.stdout[-300:]!r}"]
-        for thr8, step, code, final, half in found:
+        for thr8, low, high, code, final, half in found:
+            step = low if int(code) < 8 else high
             linear = float(thr8) + (int(code) - 8) * float(step)
             if abs(float(final) - linear) > 0.03 * float(step) + 15:
                 faults.append(f"code {code} of a {thr8} e pixel leaves {final} e, not {linear:.1f} e")
@@ -472,7 +549,7 @@ def model_threshold_known():
                              capture_output=True, text=True, timeout=60)
         if run.returncode == 0:
             faults.append("an unknown parameter name ran")
-        (work / "pixels.txt").write_text("1180 sixty\n")
+        (work / "pixels.txt").write_text("1180 sixty 66\n")
         run = subprocess.run([str(binary), f"+params={CASES / 'model_typical.par'}", "+mode=search",
                               f"+pixels={work / 'pixels.txt'}"], capture_output=True, text=True, timeout=60)
         if run.returncode == 0:
@@ -497,6 +574,202 @@ def model_compose_parameters():
 
 
 
+def model_parameter_file():
+    """The writer and reader of the parameter file, round trip and garbled."""
+    runs = load_script("runs")
+    faults = []
+    values = runs.read_parameters(CASES / "model_typical.par")
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "typical.par"
+        runs.write_parameters(path, values, ["typical.par : generated", "Commit: 0000000"])
+        text = path.read_text()
+        if not text.startswith("# typical.par : generated\n# Commit: 0000000\n"):
+            faults.append("the header lines are not written first")
+        if runs.read_parameters(path) != values:
+            faults.append("the written file does not read back the same values")
+        for garbled, expected in [(text.replace("g_k ", "g_kk "), "unreadable parameter line"),
+                                  (text + "g_m 1e-4\n", "g_m twice"),
+                                  (text.replace("enc_e", "# enc_e"), "lacks enc_e"),
+                                  (text.replace(f"{values['tau_k']!r}", "nan"), "unreadable parameter line")]:
+            path.write_text(garbled)
+            faults += runs_error("read_parameters", expected, path)
+        values.pop("q_pulse_e")
+        faults += runs_error("write_parameters", "missing: q_pulse_e", path, values)
+    return faults
+
+
+# ------------------------------------------------------------------------------
+# Cosim and logic bench figures
+# ------------------------------------------------------------------------------
+
+def script_error(module, function, expected, *args):
+    """A negative case on a bench script's routine: it must stop with the
+    script's BenchError holding the expected words."""
+    try:
+        getattr(module, function)(*args)
+    except module.BenchError as fault:
+        if expected not in str(fault):
+            return [f"{function} stopped with {str(fault)!r}, not {expected!r}"]
+        return []
+    return [f"{function} passed input that must fail with {expected!r}"]
+
+
+def cosim_figures_known():
+    cosim = load_script("cosim")
+    faults = []
+    lengths = cosim.search_lengths((BENCH / "cosim_top.sv").read_text())
+    if lengths != (3, 3):
+        faults.append(f"search lengths {lengths}, (3, 3) expected")
+    faults += script_error(cosim, "search_lengths", "0 settings of N_LOW", ".N_HIGH (3), .N_LOOW (3)")
+    faults += script_error(cosim, "search_lengths", "2 settings of N_HIGH",
+                           ".N_HIGH (3), .N_HIGH (4), .N_LOW (3)")
+    for injections, code, expected in [(15, 7, 0), (12, 15, 0), (15, 15, 0), (12, 14, 3),
+                                       (16, 7, 1), (9, 0, 6)]:
+        found = cosim.injection_error(injections, code, 3, 3)
+        if found != expected:
+            faults.append(f"{injections} injections ending at code {code}: error {found}, {expected} expected")
+    if cosim.injection_error(1024, 9, 128, 256) != 0 or cosim.injection_error(768, 15, 128, 256) != 0:
+        faults.append("the full-length search counts were not accepted")
+    faults += script_error(cosim, "injection_error", "not a 4-bit code", 15, 16, 3, 3)
+    for pairs in ([(7, 7), (15, 13)], [(15, 13), (7, 7)], [(13, 15), (7, 8)]):
+        if cosim.code_error(pairs) != 2:
+            faults.append(f"code error of {pairs} is {cosim.code_error(pairs)}, 2 expected")
+    faults += script_error(cosim, "code_error", "no pixel searched", [])
+    faults += script_error(cosim, "code_error", "not both 4-bit codes", [(16, 15)])
+    return faults
+
+
+ICARUS_CHECK = """noise_offset_e = 44.0
+pixel 0 thr8_e 1000.100 code 7 final_e 1041.2 half_e 997.2
+failures = 0
+"""
+VERILATOR_CHECK = """noise_offset_e = 44.0
+check: offset 180 e ends at code 5, half occupancy at 1088.1 e for 1000.1 e
+pixel 1 thr8_e 1180.100 code 5 final_e 1132.1 half_e 1088.1
+failures = 1
+"""
+RESET_RUN = """unknown_outputs = 0
+reset_value_errors = 2
+"""
+
+
+def logic_failures_known():
+    logic = load_script("logic")
+    faults = []
+    for first, second in [(ICARUS_CHECK, VERILATOR_CHECK), (VERILATOR_CHECK, ICARUS_CHECK)]:
+        found = logic.failure_count(first, second, RESET_RUN)
+        if found["failures"] != 3 or found["unknown_outputs"] != 0:
+            faults.append(f"failure count {found}, 3 failures expected")
+    found = logic.failure_count(ICARUS_CHECK, ICARUS_CHECK, RESET_RUN.replace("unknown_outputs = 0",
+                                                                              "unknown_outputs = 4"))
+    if found["unknown_outputs"] != 4 or found["failures"] != 2:
+        faults.append(f"reset figures {found}")
+    for garbled, expected in [(VERILATOR_CHECK.replace("failures = 1", "failures = 2"), "1 check lines"),
+                              (VERILATOR_CHECK.replace("failures = 1\n", ""), "not printed: failures"),
+                              (ICARUS_CHECK.replace("failures = 0", "failures = 0.5"), "is not a count"),
+                              (ICARUS_CHECK.replace("failures = 0", "failures = none"), "not a number")]:
+        faults += script_error(logic, "failure_count", expected, ICARUS_CHECK, garbled, RESET_RUN)
+    faults += script_error(logic, "failure_count", "not printed: reset_value_errors", ICARUS_CHECK,
+                           ICARUS_CHECK, "unknown_outputs = 0\n")
+    return faults
+
+
+# ------------------------------------------------------------------------------
+# Flow figures and the routed netlist
+# ------------------------------------------------------------------------------
+
+@functools.cache
+def load_flow(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_flow", BENCH.parent / "flow" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def flow_error(name, error, function, expected, *args):
+    module = load_flow(name)
+    try:
+        getattr(module, function)(*args)
+    except getattr(module, error) as fault:
+        if expected not in str(fault):
+            return [f"{function} stopped with {str(fault)!r}, not {expected!r}"]
+        return []
+    return [f"{function} passed input that must fail with {expected!r}"]
+
+
+def flow_figures_known():
+    figures = load_flow("figures")
+    log = (CASES / "flow_figures.log").read_text()
+    report = (CASES / "flow_drc.rpt").read_text()
+    faults = []
+    swapped = (log.replace("slow", "other").replace("fast", "slow").replace("other", "fast"))
+    for text in (log, swapped):
+        found = figures.flow_figures(text, report)
+        expected = {"setup_slack_ns": 18.5187, "hold_slack_ns": 0.1242, "violations": 3}
+        if found != expected:
+            faults.append(f"figures {found}, {expected} expected")
+    if figures.flow_figures(log, "")["violations"] != 1:
+        faults.append("an empty DRC report did not leave the antenna count alone")
+    for garbled_log, garbled_report, expected in [
+            (log.replace("hold_slack_fast_ns = 0.1242", "hold_slack_fast_ns = nan"), report,
+             "unreadable line"),
+            (log.replace("setup_slack_fast_ns = 21.0020\n", ""), report, "printed 0 times"),
+            (log + "setup_slack_slow_ns = 17.0\n", report, "printed 2 times"),
+            (log.replace("antenna_violations = 1", "antenna_violations = 1.5"), report, "not a count"),
+            (log, report + "Total violations: 2\n", "unparsed report line")]:
+        faults += flow_error("figures", "FigureError", "flow_figures", expected, garbled_log, garbled_report)
+    run = subprocess.run([sys.executable, str(BENCH.parent / "flow" / "figures.py"), str(CASES / "flow_figures.log"),
+                          str(CASES / "absent.rpt")], capture_output=True, text=True, timeout=60)
+    if run.returncode == 0 or "flow: " not in run.stderr or run.stdout:
+        faults.append(f"a missing DRC report gave exit {run.returncode} and {run.stdout!r}")
+    return faults
+
+
+def routed_netlist_known():
+    netlist = load_flow("cdl_netlist")
+    cdl = (CASES / "trim_known.cdl").read_text()
+    cells = (CASES / "trim_cells.spice").read_text()
+    spef = (CASES / "trim_known.spef").read_text()
+    faults = []
+    text, count = netlist.convert(cdl, cells, spef)
+    lines = text.splitlines()
+    if count != 9:
+        faults.append(f"{count} instances, 9 expected")
+    if lines[0] != ".subckt islet_trim clk rst_n start hit inject code[0] code[1] code[2] code[3] busy VDD VSS":
+        faults.append(f"subcircuit card {lines[0]!r}")
+    for line in ["Xflag\\[0\\]$_DFF_PN0_ hits\\[0\\] gclk hit rst_n VDD VSS sg13g2_dfrbpq_1",
+                 "cw1 _000_ VSS 1.5e-15", "cw2 clk VSS 3e-15", "cw3 code[2] VSS 2.25e-15",
+                 "cw4 hits\\[0\\] VSS 4e-15"]:
+        if line not in lines:
+            faults.append(f"no line {line!r}")
+    if lines[-1] != ".ends" or sum(line.startswith("cw") for line in lines) != 4:
+        faults.append("the wire loads or the end card differ")
+    for garbled_cdl, garbled_spef, expected in [
+            (cdl.replace("sg13g2_or2_1", "sg13g2_or9_1"), spef, "is not in the SPICE library"),
+            (cdl.replace("X_101_ _000_ busy start", "X_101_ _000_ busy"), spef, "4 nodes for the 5 pins"),
+            (cdl.replace("rst_n start VDD VSS", "rst_n strt VDD VSS"), spef, "differ from"),
+            (".INCLUDE sg13g2_stdcell.cdl\n" + cdl, spef, "unparsed card"),
+            (cdl.replace(".ENDS islet_trim", ""), spef, "no complete .SUBCKT"),
+            (cdl.replace(".SUBCKT islet_trim", ".SUBCKT islet_trim_x"), spef, "expected one .SUBCKT"),
+            (cdl, spef.replace("*3 code[2]", "*3 code[7]"), "is not in the CDL"),
+            (cdl, spef.replace("*C_UNIT 1 PF\n", ""), "no *C_UNIT"),
+            (cdl, spef.replace("*C_UNIT 1 PF", "*C_UNIT 1 XF"), "unreadable unit"),
+            (cdl, spef.replace("*D_NET *3", "*D_NET *9"), "not in the name map"),
+            (cdl, spef.replace("*D_NET clk 0.003", "*D_NET clk 3.0.3"), "unreadable net"),
+            (cdl, spef.replace("*D_NET clk 0.003", "*D_NET *1 0.003"), "twice")]:
+        faults += flow_error("cdl_netlist", "NetlistError", "convert", expected, garbled_cdl, cells, garbled_spef)
+    with tempfile.TemporaryDirectory() as folder:
+        output = Path(folder) / "islet_trim.spice"
+        run = subprocess.run([sys.executable, str(BENCH.parent / "flow" / "cdl_netlist.py"),
+                              str(CASES / "trim_known.cdl"), str(CASES / "absent.spice"),
+                              str(CASES / "trim_known.spef"), str(output)],
+                             capture_output=True, text=True, timeout=60)
+        if run.returncode == 0 or "cdl_netlist: " not in run.stderr or output.exists():
+            faults.append(f"a missing cell library gave exit {run.returncode}")
+    return faults
+
+
+
 SCRIPT_CASES = {
     "trim_figures_known":             trim_figures_known,
     "trim_figures_garbled":           trim_figures_garbled,
@@ -514,6 +787,15 @@ SCRIPT_CASES = {
     "model_blocks_known":             model_blocks_known,
     "model_threshold_known":          model_threshold_known,
     "model_compose_parameters":       model_compose_parameters,
+    "model_steps_known":              model_steps_known,
+    "model_offset_known":             model_offset_known,
+    "model_errors_known":             model_errors_known,
+    "model_spread_goal":              model_spread_goal,
+    "model_parameter_file":           model_parameter_file,
+    "cosim_figures_known":            cosim_figures_known,
+    "logic_failures_known":           logic_failures_known,
+    "flow_figures_known":             flow_figures_known,
+    "routed_netlist_known":           routed_netlist_known,
 }
 
 
