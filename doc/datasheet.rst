@@ -185,7 +185,7 @@ The binding and stretch rows of the specification are listed first.
      - 84.22 deg
      - loop, fast_cold ileak=0, extracted core
    * - Trim search against the noisy model, 200 pixels
-     - 0 pixels more than a step off
+     - 0 pixels more than a step off (beyond the DAC's reach, not at code 0 or 15)
      - 0
      - model, every corner, model
    * - Self-checking logic bench, Icarus and Verilator
@@ -239,9 +239,17 @@ These rows and their limits are the project's, not the specification's.
      - Worst
      - Bench, corner
    * - Trim logic in d_cosim on the channel, against a deck search
-     - at most 1 code apart
-     - 0 codes
+     - 0 codes apart
+     - 0 codes (run at 1 code; 0 codes at tt with the pixel at code 15)
      - cosim, every corner, extracted core
+   * - Injections that the logic fires in d_cosim, against its search length
+     - 0 apart
+     - 0 at tt (new row)
+     - cosim, tt
+   * - Trimmed threshold on transistors less the model's, each of 30 samples
+     - within half a DAC step
+     - see section 5
+     - trim, tt, extracted core against the model
    * - Injected charge into the model against Cinj of the drawn size
      - within 15 %
      - 0.5435 %
@@ -301,8 +309,28 @@ flip-flop outside a search. A pixel beyond the DAC's range ends at code 0 or
      - 40 (SLOT), inj high for 20 (INJECT_LEN)
    * - Code after reset
      - 8
-   * - DAC step, model bench
-     - 60.2 e (slow_cold) to 70.9 e (fast_hot), 66.4 e at tt
+   * - DAC step below code 8, model bench, at tt
+     - 72.3 e
+   * - DAC step above code 8, model bench, at tt
+     - 78.1 e
+
+The DAC steps come from pulse thresholds on transistors. The model bench
+bisects the charge of a sensor hit that just fires at codes 0, 8 and 15,
+with VTH set for 1000 e at code 8 on the channel without mismatch, and
+takes one step below code 8 and one above, since the step grows with the
+code. The trim bench does the same on each mismatch sample and compares the
+threshold that the code found leaves on transistors with the model's
+noiseless threshold at that code. The steps above come from `signoff sim
+signoff/islet.toml model --corner tt` on the extracted core (commit
+ca7f7d6 with this change applied), and the other corners have not been run
+with them yet. The DC trip sweeps used before gave 66.4 e at tt.
+
+The model places the half-occupancy threshold 38.8 e below the noiseless
+one at tt (noise_offset_e, same run). This offset is a model estimate. The
+model's noise has the correlation time of its own pulse (area squared over
+twice the energy), which holds for white parallel noise, while about half of
+the ENC is series noise. The mean threshold after trim rests on the same
+estimate.
 
 .. image:: plots/trim_search.png
    :width: 640
@@ -331,16 +359,22 @@ runs leave out is listed here.
 - ngspice devices are silent in a transient. The ENC is an estimate from
   .noise over the 1616 e peak, and leaves out the discriminator's own
   bandwidth. The model's noise is a seeded Gaussian process sized from that
-  ENC, and the half-occupancy threshold in the model rests on it. The cosim
-  bench runs three injections a bit, since its transistors carry no noise.
+  ENC, and the half-occupancy threshold in the model rests on it (section
+  5). The cosim bench runs three injections a bit, since its transistors
+  carry no noise, so its rounding step never rounds up. It searches one
+  pixel set for 1000 e at code 8 and one set half a step inside code 15.
 - Only the core is extracted, with capacitance alone (no resistance). The
   discriminator, the DAC and the injector are simulated on their schematic
   netlists with estimated wire loads, and the trim logic on its routed
-  netlist with the wire capacitance of its SPEF. signoff's status words read
-  "on the schematic" for every row of configuration islet, although the core
-  is extracted there.
-- Mismatch is run at tt only, 30 samples. The model bench draws its 200
-  pixels from the raw spread of those samples (142.3 e) at every corner.
+  netlist (OpenROAD's write_cdl on the kit's CDL, cells from the kit's
+  SPICE) with each net's wire capacitance from its SPEF lumped to ground.
+  signoff's status words read "on the schematic" for every row of
+  configuration islet, although the core is extracted there.
+- Mismatch is run at tt only, 30 samples. The model bench searches 200
+  pixels of a fixed test population at every corner, their code-8
+  thresholds drawn with seed 7 at 180 e rms about the injected charge, the
+  raw-spread goal of configuration islet. Pixels whose charge lies beyond
+  the DAC's reach must end at code 0 or 15.
 - The power row counts the logic between searches. A search draws more for
   its 1 ms.
 - The flow's violation count holds routing and antenna violations. Density

@@ -326,3 +326,82 @@ the core extracted, unless named otherwise.
      - The model bench compares the injected charge that it takes into the
        model with Cinj (vcal_hi - vcal_lo) of the drawn size at the corner.
      - Fault fault_cinj_half on the own row inject_model (at most 15 %).
+
+5. Findings of the review of the landed channel
+-----------------------------------------------
+
+The landed channel was reviewed against the transistors it models. The
+table keeps the findings on the model and the logic benches with their
+fixes. Figures are from `signoff sim signoff/islet.toml` of the named bench
+at tt on the extracted core, unless named otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R34
+     - The model took its DAC step from DC trip sweeps of VTH, while pulse
+       thresholds move 6 to 16 % more a code, and the trimmed threshold on
+       transistors lay -8 to +81 e from the model's prediction.
+     - high
+     - Two steps, below and above code 8, from bisections of the hit charge
+       at codes 0, 8 and 15 through bench/lib/bisect.ctl (72.3 and 78.1 e at
+       tt, against 66.4 e from the DC sweeps).
+     - Own row model_trim: every one of 30 samples within half a DAC step
+       (trim.model_error_steps); tests model_steps_known and
+       model_offset_known.
+   * - R35
+     - The cosim row allowed one code, its noiseless injections never round
+       up, and its pixel ended at codes 6 to 9 only.
+     - medium
+     - 0 codes; the injections that the logic fires checked against the
+       search length (12 when the bits end at 15, else 15); a second pixel
+       set half a step inside code 15 from bisections of VTH with the
+       injector at codes 14 and 15.
+     - Rows cosim_code (0 codes) and cosim_injections (0); test
+       cosim_figures_known.
+   * - R36
+     - model_gain at 0 nA used block parameters from 10 nA.
+     - low
+     - The block deck is composed at the row's leakage.
+     - Row model_gain at both leakages (2.79 % at 0 nA and 2.93 % at 10 nA).
+   * - R37
+     - The model's noise correlation time is right only for white parallel
+       noise, and the half-occupancy offset rests on it.
+     - medium
+     - Not taken from the .noise spectrum yet. The datasheet labels the
+       offset (38.8 e at tt) as a model estimate with that assumption.
+     - Datasheet, section 5.
+   * - R38
+     - The logic bench judged the noiseless threshold, about 35 e above the
+       half-occupancy point that the search aims at.
+     - medium
+     - The bench measures the offset once with 500 injections a step and
+       judges the half-occupancy threshold within the step on the code's
+       side, with unequal steps below and above code 8.
+     - Row logic_bench; fault_keep_rule, run on a patched copy, gave 10
+       errors; test logic_failures_known.
+   * - R39
+     - A hand-written converter of 329 lines turned the routed Verilog and
+       SPEF into the power bench's netlist, untested.
+     - medium
+     - OpenROAD's write_cdl on the kit's CDL lists the instances.
+       flow/cdl_netlist.py, which stays, checks each instance against the
+       kit's SPICE cells, orders the ports and adds each net's SPEF
+       capacitance, which CDL does not carry.
+     - Row power (logic 0.786 uW at tt, unchanged); test
+       routed_netlist_known with twelve garbled inputs.
+   * - R41
+     - model/typical.par was typed in, and the model bench drew its pixels
+       at a spread copied from a trim run.
+     - medium
+     - `make typical-par` writes the file through the model bench's writer
+       with the command and commit in its header. The pixels are a fixed
+       test population at the raw-spread goal of configuration islet (180 e
+       rms, seed 7).
+     - The make target; test model_spread_goal and model_parameter_file.

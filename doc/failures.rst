@@ -258,3 +258,35 @@ fast_cold. The offset between the half-occupancy and the noiseless
 threshold is set by the noise and the pulse, and is the same for every
 pixel. It is now measured once a run, with 2000 injections a step, and taken
 off each pixel's noiseless threshold.
+
+23. The model's DAC step was not the step that pulses see
+---------------------------------------------------------
+
+The model bench took the DAC step from DC sweeps of VTH at codes 0, 8 and
+15, while a pulse needs a larger step to trip the discriminator, and the
+step grows with the code. At tt the DC sweeps gave 66.4 e, and pulse
+thresholds on transistors give 72.3 e below code 8 and 78.1 e above (model
+bench at tt). In the review's runs the trimmed threshold on transistors lay
+up to 81 e above the model's prediction, the most at high codes (ISLET
+design review, section 5). The model now takes
+two steps, below and above code 8, from bisections of the hit charge at
+codes 0, 8 and 15, and the trim bench compares each sample's trimmed
+threshold with the model's.
+
+24. The model bench ran its blocks at 10 nA for both leakages
+-------------------------------------------------------------
+
+model_blocks.sp set its own ileak of 10 nA, so the model_gain row at 0 nA
+used the Krummenacher parameters of 10 nA. The block deck is now composed at
+the row's leakage. At tt and 0 nA the slow loop's rate falls from 2.52e5 to
+2.04e5 1/s, and the gain error from 2.95 to 2.79 % (model bench).
+
+25. The logic bench judged the noiseless threshold
+--------------------------------------------------
+
+The logic bench checked each pixel's noiseless threshold within a step of
+the charge, while the search aims at half occupancy, about 35 e lower. A
+code one step low could pass and a right code could fail. The bench now
+measures the offset between the two once, with 500 injections a step, and
+judges the half-occupancy threshold within the step on the code's side, as
+the model bench does.

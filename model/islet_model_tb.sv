@@ -198,8 +198,8 @@ module islet_model_tb;
     real per_electron;
 
     // The model's own gain, from a pulse of q_pulse_e without noise, for the
-    // gain figure. Thresholds lie near the injected charge, where the return
-    // compresses the pulse less, so they are scaled by the gain at q_inj_e.
+    // gain figure. Thresholds lie near the injected charge, so they are
+    // scaled by the gain of a pulse of q_inj_e.
     task automatic calibrate();
         real  peak, peak_ns, tau_pulse;
         logic fired;
