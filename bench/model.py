@@ -12,8 +12,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from runs import (BENCH, BLOCK_FIGURES, ROOT, Q_E, BenchError,  # noqa: E402
-                  block_parameters, compose, dac_steps, figures, percent_error, pulse_threshold,
-                  references, run_model, searched, simulate, write_parameters)
+                  block_parameters, compose, dac_steps, figures, low_threshold, percent_error,
+                  pulse_threshold, references, run_model, searched, simulate, write_parameters)
 
 # The pixels are a fixed test population, not a measured one: offsets drawn
 # with a fixed seed at the raw-spread goal of the configuration, the widest
@@ -69,12 +69,16 @@ def model_parameters(work, leakage):
 
 
 def pulse_steps(work):
-    """Pulse thresholds at codes 0, 8 and 15 on the channel without mismatch,
-    VTH set for 1000 e at code 8 in the references' own deck, and the DAC
-    steps that they give. Code 8 is bisected again in the deck of the other
-    two, whose fixed VREF and VTH sources place it about 20 e lower."""
+    """Pulse thresholds at codes 0 (or the lowest code that trips above the
+    baseline), 8 and 15 on the channel without mismatch, VTH set for 1000 e
+    at code 8 in the references' own deck, and the DAC steps that they give.
+    Code 8 is bisected again in the deck of the others, whose fixed VREF and
+    VTH sources place it about 20 e lower."""
     references(work, Path(os.environ["SIGNOFF_HEADER"]).read_text())
-    thresholds = {code: pulse_threshold(work, code, f"threshold_{code}") for code in (0, 8, 15)}
+    low_code, low_e = low_threshold(work, "threshold_")
+    thresholds = {low_code: low_e}
+    for code in (8, 15):
+        thresholds[code] = pulse_threshold(work, code, f"threshold_{code}")
     return thresholds, dac_steps(thresholds)
 
 
@@ -112,7 +116,8 @@ def main():
     # DAC step from pulse thresholds on transistors
     thresholds, (step_low_e, step_high_e) = pulse_steps(work)
     for code, electrons in sorted(thresholds.items()):
-        print(f"threshold_{code}_e = {electrons:.6g}")
+        print(f"threshold_{'low' if code < 8 else code}_e = {electrons:.6g}")
+    print(f"low_code = {min(thresholds)}")
     print(f"step_low_e = {step_low_e:.6g}")
     print(f"step_high_e = {step_high_e:.6g}")
 

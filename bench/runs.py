@@ -231,9 +231,6 @@ def block_parameters(blocks, work):
 # Pulse thresholds on the channel
 # ------------------------------------------------------------------------------
 
-DAC_CODES = (0, 8, 15)
-
-
 def references(work, header):
     """VREF and the VTH of a 1000 e threshold at code 8 on a run without
     mismatch, written for trim.sp; returns both in volts."""
@@ -247,24 +244,59 @@ def references(work, header):
     return vref, vth
 
 
+ZERO_CHARGE_TRIAL = re.compile(r"(?m)^trial: qhit 0, (\d+) edges, valid ([01])$")
+
+
+def threshold_run(work, code, name):
+    """One run of trim.sp at a code; returns what it printed."""
+    work = Path(work)
+    (work / "code.spice").write_text(f".param code={code}\n")
+    return simulate(BENCH / "trim.sp", work / f"{name}.log", work)
+
+
 def pulse_threshold(work, code, name):
     """Charge of the sensor hit that just fires at one code, in electrons,
     at the VTH of references()."""
-    work = Path(work)
-    (work / "code.spice").write_text(f".param code={code}\n")
-    text = simulate(BENCH / "trim.sp", work / f"{name}.log", work)
-    return figures(text, ["threshold_e"], required=True)["threshold_e"]
+    return figures(threshold_run(work, code, name), ["threshold_e"], required=True)["threshold_e"]
+
+
+def fires_without_charge(text):
+    """Whether the bisection's trial at zero charge fired or started with hit
+    high, so that the trip lies below the baseline."""
+    trials = ZERO_CHARGE_TRIAL.findall(text)
+    if len(trials) != 1:
+        raise BenchError(f"{len(trials)} trials at zero charge, one expected")
+    edges, valid = trials[0]
+    return int(edges) > 0 or valid == "0"
+
+
+def low_threshold(work, name):
+    """The pulse threshold at the lowest code whose trip lies above the
+    baseline, from code 0 up: (code, electrons). A sample with a low raw
+    threshold trips with no charge at code 0."""
+    for code in range(8):
+        text = threshold_run(work, code, f"{name}{code}")
+        found = figures(text, ["threshold_e"])
+        if "threshold_e" in found:
+            return code, found["threshold_e"]
+        if not fires_without_charge(text):
+            raise BenchError(f"no threshold at code {code}, see {name}{code}.log")
+    raise BenchError("the trip lies below the baseline at codes 0 to 7")
 
 
 def dac_steps(thresholds):
     """DAC steps in electrons below and above code 8, from pulse thresholds
-    {code: electrons} at codes 0, 8 and 15."""
-    if sorted(thresholds) != list(DAC_CODES):
-        raise BenchError(f"thresholds at codes {sorted(thresholds)}, not {list(DAC_CODES)}")
-    low, middle, high = (thresholds[code] for code in DAC_CODES)
+    {code: electrons} at one code below 8 (0 where it can be measured), at 8
+    and at 15."""
+    low_codes = sorted(code for code in thresholds if code < 8)
+    if len(thresholds) != 3 or len(low_codes) != 1 or low_codes[0] < 0 or 8 not in thresholds \
+            or 15 not in thresholds:
+        raise BenchError(f"thresholds at codes {sorted(thresholds)}, not at a code below 8, 8 and 15")
+    low_code = low_codes[0]
+    low, middle, high = thresholds[low_code], thresholds[8], thresholds[15]
     if not low < middle < high:
         raise BenchError("the pulse threshold does not rise with the code: " + str(thresholds))
-    return (middle - low) / 8, (high - middle) / 7
+    return (middle - low) / (8 - low_code), (high - middle) / 7
 
 
 # ------------------------------------------------------------------------------

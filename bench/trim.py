@@ -9,8 +9,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from model import model_parameters  # noqa: E402
-from runs import (BenchError, code_step, dac_steps, model_offset, pulse_threshold,  # noqa: E402
-                  references, run_model, search_rows, searched, write_parameters)
+from runs import (BenchError, code_step, dac_steps, low_threshold, model_offset,  # noqa: E402
+                  pulse_threshold, references, run_model, search_rows, searched, write_parameters)
 
 
 def main():
@@ -22,15 +22,16 @@ def main():
     print(f"vth_v = {vth!r}")
 
     # the sample: raw threshold, DAC steps from pulses, the model's parameters
-    thresholds = {code: pulse_threshold(work, code, "raw" if code == 8 else f"code{code}")
-                  for code in (8, 0, 15)}
-    step_low_e, step_high_e = dac_steps(thresholds)
-    raw_e = thresholds[8]
+    raw_e = pulse_threshold(work, 8, "raw")
+    low_code, low_e = low_threshold(work, "code")
+    high_e = pulse_threshold(work, 15, "code15")
+    step_low_e, step_high_e = dac_steps({low_code: low_e, 8: raw_e, 15: high_e})
     values, channel = model_parameters(work, "10n")
     write_parameters(work / "model.par", values)
     print(f"raw_e = {raw_e:.6g}")
-    print(f"threshold_0_e = {thresholds[0]:.6g}")
-    print(f"threshold_15_e = {thresholds[15]:.6g}")
+    print(f"low_code = {low_code}")
+    print(f"threshold_low_e = {low_e:.6g}")
+    print(f"threshold_15_e = {high_e:.6g}")
     print(f"step_low_e = {step_low_e:.6g}")
     print(f"step_high_e = {step_high_e:.6g}")
     print(f"inject_e = {channel['charge_e']:.6g}")

@@ -7,7 +7,7 @@ ISLET trim: threshold of one mismatch sample at one code
 * VREF and VTH are one fixed setting for every sample, as on a chip, taken
 * from the bench generator on a run without mismatch with VTH at 1000 e for
 * code 8. The window reaches from no charge, since code 0 of a low sample
-* lies near 100 e.
+* lies near or below it, to 3000 e for code 15 of a high one.
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -54,8 +54,8 @@ set edge_from = 50n
 set edge_to = 320n
 set bis_param = qhit
 set bis_lo = 0
-set bis_hi = 2000
-set bis_steps = 9
+set bis_hi = 3000
+set bis_steps = 10
 
 .include lib/bisect.ctl
 if $bis_ok = 1

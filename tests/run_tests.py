@@ -429,9 +429,33 @@ def model_steps_known():
     low, high = runs.dac_steps({15: 1259.76, 0: 263.672, 8: 771.485})
     if abs(low - 63.4766) > 1e-3 or abs(high - 69.75357) > 1e-3:
         faults.append(f"steps {low:.6g} and {high:.6g} from thresholds given out of order")
+    low, high = runs.dac_steps({2: 170.0, 8: 680.0, 15: 1300.0})
+    if abs(low - 85.0) > 1e-9 or abs(high - 88.571429) > 1e-5:
+        faults.append(f"steps {low:.6g} and {high:.6g} from code 2, 85 and 88.5714 expected")
     faults += runs_error("dac_steps", "does not rise", {0: 1697.0, 8: 1080.0, 15: 420.0})
     faults += runs_error("dac_steps", "does not rise", {0: 420.0, 8: 1800.0, 15: 1697.0})
     faults += runs_error("dac_steps", "thresholds at codes", {0: 420.0, 15: 1697.0})
+    faults += runs_error("dac_steps", "thresholds at codes", {0: 420.0, 1: 500.0, 8: 1080.0, 15: 1697.0})
+    faults += runs_error("dac_steps", "thresholds at codes", {0: 420.0, 8: 1080.0, 14: 1600.0})
+    return faults
+
+
+def model_zero_charge_known():
+    """The trial at zero charge decides whether a code trips below the
+    baseline, which moves the low threshold to the next code."""
+    runs = load_script("runs")
+    faults = []
+    for text, expected in [("trial: qhit 0, 0 edges, valid 0\ntrial: qhit 3000, 0 edges, valid 0\n", True),
+                           ("trial: qhit 0, 1 edges, valid 1\ntrial: qhit 3000, 1 edges, valid 1\n", True),
+                           ("trial: qhit 0, 0 edges, valid 1\ntrial: qhit 3000, 1 edges, valid 1\n", False)]:
+        if runs.fires_without_charge(text) != expected:
+            faults.append(f"{text.splitlines()[0]!r} read as {not expected}")
+    faults += runs_error("fires_without_charge", "0 trials at zero charge",
+                         "trial: qhit 3000, 1 edges, valid 1\n")
+    faults += runs_error("fires_without_charge", "0 trials at zero charge",
+                         "trial: qhit 0, one edges, valid 1\n")
+    faults += runs_error("fires_without_charge", "2 trials at zero charge",
+                         "trial: qhit 0, 0 edges, valid 1\n" * 2)
     return faults
 
 
@@ -788,6 +812,7 @@ SCRIPT_CASES = {
     "model_threshold_known":          model_threshold_known,
     "model_compose_parameters":       model_compose_parameters,
     "model_steps_known":              model_steps_known,
+    "model_zero_charge_known":        model_zero_charge_known,
     "model_offset_known":             model_offset_known,
     "model_errors_known":             model_errors_known,
     "model_spread_goal":              model_spread_goal,
