@@ -248,7 +248,7 @@ These rows and their limits are the project's, not the specification's.
      - cosim, tt
    * - Trimmed threshold on transistors less the model's, each of 30 samples
      - within half a DAC step
-     - see section 5
+     - 0.443 steps (new row, run of section 5)
      - trim, tt, extracted core against the model
    * - Injected charge into the model against Cinj of the drawn size
      - within 15 %
@@ -318,12 +318,23 @@ The DAC steps come from pulse thresholds on transistors. The model bench
 bisects the charge of a sensor hit that just fires at codes 0, 8 and 15,
 with VTH set for 1000 e at code 8 on the channel without mismatch, and
 takes one step below code 8 and one above, since the step grows with the
-code. The trim bench does the same on each mismatch sample and compares the
+code. On a sample whose trip at code 0 lies below the baseline, so that
+hit fires with no charge, the lowest code that trips above it takes the
+place of code 0. The trim bench does the same on each mismatch sample and compares the
 threshold that the code found leaves on transistors with the model's
 noiseless threshold at that code. The steps above come from `signoff sim
-signoff/islet.toml model --corner tt` on the extracted core (commit
-ca7f7d6 with this change applied), and the other corners have not been run
-with them yet. The DC trip sweeps used before gave 66.4 e at tt.
+signoff/islet.toml model --corner tt` on the extracted core at commit
+ebe781b, before the charge window of the bisections grew to 3000 e. The
+other corners have not been run with them yet. The DC trip sweeps used
+before gave 66.4 e at tt.
+
+In a 30-sample run at tt (`signoff sim signoff/islet.toml trim --corner tt
+--samples 30` at commit 60a3d07, extracted core) every sample's trimmed
+threshold on transistors lies within half a step of the model's, from -9.0
+to +32.0 e and at most 0.443 steps (sample 6). The same run gives 27.6 e rms
+of dispersion after trim, 142.2 e rms before and a mean of 1044 e after.
+On 5 of its samples the trip at code 0 lies below the baseline, and the
+step below code 8 comes from code 1 or 2.
 
 The model places the half-occupancy threshold 38.8 e below the noiseless
 one at tt (noise_offset_e, same run). This offset is a model estimate. The

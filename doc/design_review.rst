@@ -351,19 +351,20 @@ at tt on the extracted core, unless named otherwise.
      - high
      - Two steps, below and above code 8, from bisections of the hit charge
        at codes 0, 8 and 15 through bench/lib/bisect.ctl (72.3 and 78.1 e at
-       tt, against 66.4 e from the DC sweeps).
+       tt, against 66.4 e from the DC sweeps). Where code 0 trips below the
+       baseline, the lowest code that trips above it stands in.
      - Own row model_trim: every one of 30 samples within half a DAC step
-       (trim.model_error_steps); tests model_steps_known and
-       model_offset_known.
+       (trim.model_error_steps), and tests model_steps_known,
+       model_zero_charge_known and model_offset_known.
    * - R35
      - The cosim row allowed one code, its noiseless injections never round
        up, and its pixel ended at codes 6 to 9 only.
      - medium
-     - 0 codes; the injections that the logic fires checked against the
-       search length (12 when the bits end at 15, else 15); a second pixel
-       set half a step inside code 15 from bisections of VTH with the
+     - 0 codes. The injections that the logic fires are checked against the
+       search length (12 when the bits end at 15, else 15). A second pixel
+       is set half a step inside code 15 from bisections of VTH with the
        injector at codes 14 and 15.
-     - Rows cosim_code (0 codes) and cosim_injections (0); test
+     - Rows cosim_code (0 codes) and cosim_injections (0), and test
        cosim_figures_known.
    * - R36
      - model_gain at 0 nA used block parameters from 10 nA.
@@ -384,8 +385,8 @@ at tt on the extracted core, unless named otherwise.
      - The bench measures the offset once with 500 injections a step and
        judges the half-occupancy threshold within the step on the code's
        side, with unequal steps below and above code 8.
-     - Row logic_bench; fault_keep_rule, run on a patched copy, gave 10
-       errors; test logic_failures_known.
+     - Row logic_bench, where fault_keep_rule on a patched copy gave 10
+       errors, and test logic_failures_known.
    * - R39
      - A hand-written converter of 329 lines turned the routed Verilog and
        SPEF into the power bench's netlist, untested.
@@ -394,7 +395,7 @@ at tt on the extracted core, unless named otherwise.
        flow/cdl_netlist.py, which stays, checks each instance against the
        kit's SPICE cells, orders the ports and adds each net's SPEF
        capacitance, which CDL does not carry.
-     - Row power (logic 0.786 uW at tt, unchanged); test
+     - Row power (logic 0.786 uW at tt, unchanged) and test
        routed_netlist_known with twelve garbled inputs.
    * - R41
      - model/typical.par was typed in, and the model bench drew its pixels
@@ -404,4 +405,5 @@ at tt on the extracted core, unless named otherwise.
        with the command and commit in its header. The pixels are a fixed
        test population at the raw-spread goal of configuration islet (180 e
        rms, seed 7).
-     - The make target; test model_spread_goal and model_parameter_file.
+     - The make target, and tests model_spread_goal and
+       model_parameter_file.

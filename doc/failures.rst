@@ -268,10 +268,12 @@ step grows with the code. At tt the DC sweeps gave 66.4 e, and pulse
 thresholds on transistors give 72.3 e below code 8 and 78.1 e above (model
 bench at tt). In the review's runs the trimmed threshold on transistors lay
 up to 81 e above the model's prediction, the most at high codes (ISLET
-design review, section 5). The model now takes
-two steps, below and above code 8, from bisections of the hit charge at
-codes 0, 8 and 15, and the trim bench compares each sample's trimmed
-threshold with the model's.
+design review, section 5). The model now takes two steps, below and above
+code 8, from bisections of the hit charge at codes 0, 8 and 15, and the
+trim bench compares each sample's trimmed threshold with the model's. On 5
+of 30 samples at tt the trip at code 0 lay below the baseline at the fixed
+VTH, so the first 30-sample run found no bracket there. The lowest code
+that trips above the baseline now takes its place.
 
 24. The model bench ran its blocks at 10 nA for both leakages
 -------------------------------------------------------------
