@@ -101,7 +101,7 @@ TYPICAL_RUN := signoff sim signoff/islet.toml model --corner tt --at ileak=10n -
 
 typical-par: netlist layout model
 	rm -rf build/typical_par
-	$(TYPICAL_RUN)
+	-$(TYPICAL_RUN)
 	$(PYTHON) bench/typical_par.py build/typical_par model/typical.par "$(TYPICAL_RUN)"
 
 # The cosim bench runs the logic in Icarus through d_cosim. The cell models
