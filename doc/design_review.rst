@@ -333,9 +333,10 @@ the core extracted, unless named otherwise.
 The landed channel was reviewed again by reading its sources and with runs
 outside the project, and the plan for the pixel and the column was read
 against the budgets. The table keeps each finding with what now covers it.
-Figures are from `signoff sim` of the benches named, on the schematic
-netlists at commit 4a3e58c, unless named otherwise. Section 6 gives the
-input stack's budget.
+Figures of R28 to R33 and R45 are from `signoff sim` of the benches named,
+on the schematic netlists at commit 4a3e58c, and those of R34 to R39 and R41
+from `signoff sim` at tt on the extracted core of the earlier design (commit
+ca7f7d6), unless named otherwise. Section 6 gives the input stack's budget.
 
 .. list-table::
    :header-rows: 1
@@ -399,6 +400,69 @@ input stack's budget.
      - low
      - The datasheet states the fastest ramp without a false hit.
      - make leakage-slew, recorded in the datasheet.
+   * - R34
+     - The model took its DAC step from DC trip sweeps of VTH, while pulse
+       thresholds move 6 to 16 % more a code, and the trimmed threshold on
+       transistors lay -8 to +81 e from the model's prediction.
+     - high
+     - Two steps, below and above code 8, from bisections of the hit charge
+       at codes 0, 8 and 15 through bench/lib/bisect.ctl (72.3 and 78.1 e at
+       tt, against 66.4 e from the DC sweeps). Where code 0 trips below the
+       baseline, the lowest code that trips above it stands in.
+     - Own row model_trim: every one of 30 samples within half a DAC step
+       (trim.model_error_steps), and tests model_steps_known,
+       model_zero_charge_known and model_offset_known.
+   * - R35
+     - The cosim row allowed one code, its noiseless injections never round
+       up, and its pixel ended at codes 6 to 9 only.
+     - medium
+     - 0 codes. The injections that the logic fires are checked against the
+       search length (12 when the bits end at 15, else 15). A second pixel
+       is set half a step inside code 15 from bisections of VTH with the
+       injector at codes 14 and 15.
+     - Rows cosim_code (0 codes) and cosim_injections (0), and test
+       cosim_figures_known.
+   * - R36
+     - model_gain at 0 nA used block parameters from 10 nA.
+     - low
+     - The block deck is composed at the row's leakage.
+     - Row model_gain at both leakages (2.79 % at 0 nA and 2.93 % at 10 nA).
+   * - R37
+     - The model's noise correlation time is right only for white parallel
+       noise, and the half-occupancy offset rests on it.
+     - medium
+     - Not taken from the .noise spectrum yet. The datasheet labels the
+       offset (38.8 e at tt) as a model estimate with that assumption.
+     - Datasheet, section 5.
+   * - R38
+     - The logic bench judged the noiseless threshold, about 35 e above the
+       half-occupancy point that the search aims at.
+     - medium
+     - The bench measures the offset once with 500 injections a step and
+       judges the half-occupancy threshold within the step on the code's
+       side, with unequal steps below and above code 8.
+     - Row logic_bench, where fault_keep_rule on a patched copy gave 10
+       errors, and test logic_failures_known.
+   * - R39
+     - A hand-written converter of 329 lines turned the routed Verilog and
+       SPEF into the power bench's netlist, untested.
+     - medium
+     - OpenROAD's write_cdl on the kit's CDL lists the instances.
+       flow/cdl_netlist.py, which stays, checks each instance against the
+       kit's SPICE cells, orders the ports and adds each net's SPEF
+       capacitance, which CDL does not carry.
+     - Row power (logic 0.786 uW at tt, unchanged) and test
+       routed_netlist_known with twelve garbled inputs.
+   * - R41
+     - model/typical.par was typed in, and the model bench drew its pixels
+       at a spread copied from a trim run.
+     - medium
+     - `make typical-par` writes the file through the model bench's writer
+       with the command and commit in its header. The pixels are a fixed
+       test population at the raw-spread goal of configuration islet (180 e
+       rms, seed 7).
+     - The make target, and tests model_spread_goal and
+       model_parameter_file.
    * - R40
      - Figures in the supporting documents disagreed with the runs they
        named.
