@@ -11,7 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from runs import FAILED, ROOT, BenchError, figures  # noqa: E402
 
-CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+CELLS = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 LIBRARIES = [CELLS / "sg13g2_stdcell.v", CELLS / "sg13g2_udp.v"]
 SEARCH = [ROOT / "model/islet_model_tb.sv", ROOT / "model/islet_model.sv", ROOT / "rtl/islet_trim.sv"]
 RESET = [ROOT / "model/islet_trim_reset_tb.sv", ROOT / "rtl/islet_trim.sv"]
