@@ -21,8 +21,12 @@ def read_totals(path):
         if not found:
             raise ValueError(f"{path}: unreadable line: {line!r}")
         name, text = found.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise ValueError(f"{path}: unreadable line: {line!r}") from None
         if name.startswith("onoise_total_"):
-            values[name[len("onoise_total_"):]] = float(text)
+            values[name[len("onoise_total_"):]] = value
     if not values:
         raise ValueError(f"{path}: no onoise_total_ values")
     names = set(values)

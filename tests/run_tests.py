@@ -798,6 +798,44 @@ def routed_netlist_known():
             faults.append(f"a missing cell library gave exit {run.returncode}")
     return faults
 
+def noise_shares_known():
+    shares = load_script("noise_shares")
+    faults = []
+    known = CASES / "noise_devices_known.txt"
+    ranked, total = shares.shares(known, 1e-5)
+    expected = [("n.xps.nsg13_lv_pmos", 40.0), ("n.xm1.nsg13_lv_nmos", 30.0), ("r.xsensor.rshot", 0.5)]
+    if [name for name, _ in ranked] != [name for name, _ in expected] or any(
+            abs(got - want) > 1e-6 for (_, got), (_, want) in zip(ranked, expected)):
+        faults.append(f"shares {ranked}, {expected} expected")
+    if abs(total - (40.0 ** 2 + 30.0 ** 2 + 0.5 ** 2) ** 0.5) > 1e-6:
+        faults.append(f"quadrature sum {total}")
+    text = known.read_text()
+    for garbled, expected_text in [
+            (text.replace("= 3.000000e-04", "= three"), "unreadable line"),
+            ("enc_e = 5.0\n", "no onoise_total_ values")]:
+        path = Path(tempfile.mkdtemp()) / "noise_devices_garbled.txt"
+        path.write_text(garbled)
+        try:
+            shares.shares(path, 1e-5)
+            faults.append(f"a garbled file passed, {expected_text!r} expected")
+        except ValueError as error:
+            if expected_text not in str(error):
+                faults.append(f"error {error!r}, {expected_text!r} expected")
+        finally:
+            path.unlink()
+    for bad in (0.0, -1e-5):
+        try:
+            shares.shares(known, bad)
+            faults.append(f"a peak of {bad} passed")
+        except ValueError:
+            pass
+    try:
+        shares.shares(CASES / "absent_noise_devices.txt", 1e-5)
+        faults.append("a missing file passed")
+    except OSError:
+        pass
+    return faults
+
 
 
 SCRIPT_CASES = {
@@ -827,6 +865,7 @@ SCRIPT_CASES = {
     "logic_failures_known":           logic_failures_known,
     "flow_figures_known":             flow_figures_known,
     "routed_netlist_known":           routed_netlist_known,
+    "noise_shares_known":             noise_shares_known,
 }
 
 
