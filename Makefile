@@ -154,6 +154,14 @@ plots: netlist layout plot-tools build/plots/search.csv
 demo: netlist layout
 	signoff sim signoff/islet.toml hits --corner tt
 
+# each noise source's share of the 1 nA ENC at slow_hot, outside CI
+NOISE_RUN := build/noise_devices/spec/noise_devices/slow_hot
+.PHONY: noise-devices
+noise-devices: netlist layout
+	signoff sim signoff/islet.toml noise_devices --corner slow_hot --out build/noise_devices
+	$(PYTHON) bench/noise_shares.py $(NOISE_RUN)/noise_devices.txt \
+	  $$(sed -n 's/^per_e_v = //p' $(NOISE_RUN)/run.log)
+
 # 64 injections on transistors at tt, outside CI (about a minute)
 train: netlist layout
 	signoff sim signoff/islet.toml train --corner tt
