@@ -414,3 +414,21 @@ code one step low could pass and a right code could fail. The bench now
 measures the offset between the two once, with 500 injections a step, and
 judges the half-occupancy threshold within the step on the code's side, as
 the model bench does.
+
+34. The saturation clamp latched the output at the rail at slow_cold
+--------------------------------------------------------------------
+
+The clamp of failure 23, once drawn, matched in LVS, but the core's own row
+gave 0 mV/fC at slow_cold with 0 and 10 nA of leakage, on the extraction
+and on the schematic alike (core bench, configuration islet_core, signoff
+run and signoff sim with --schematic, commit edf6ef8 of the drawing). The
+operating point, which ngspice found only through its transient fallback,
+held the output at the 1.08 V rail with the slow node at 1.05 V and the
+clamp conducting. There the mirror's unit into the slow node outweighs what
+the starved output-gated device draws, the slow node rises to AVDD, the
+source device is cut off and nothing returns the input, so the state holds.
+A clamp of 1.5 units had met the same state at tt. The clamp is left out of
+this landing, the drawing without it stands, and the 80 ke recovery row is
+pending. A clamp must return less than the output-gated device's clipped
+current at every corner and bias, which a fixed fraction of a tail unit
+does not guarantee.

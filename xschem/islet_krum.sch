@@ -37,12 +37,6 @@ narrow and long for low gm
 and low shot noise} 2360 -650 0 0 0.2 0.2 {}
 T {cascode of PS, n-well on its own source
 so the input sees under 1 fF to avdd} 2360 -410 0 0 0.2 0.2 {}
-T {saturation clamp: off while out lies within
-about 0.15 V of vref, then returns one tail
-unit (IK/2) into the slow node, so the slow
-node stops winding up while out is clipped} 2800 -1000 0 0 0.2 0.2 {}
-T {diode gives the clamp its offset} 2940 -300 0 0 0.2 0.2 {}
-T {one tail unit, as K1a} 2940 60 0 0 0.2 0.2 {}
 N 20 -50 20 -30 {lab=ikrum}
 N 20 30 20 50 {lab=agnd}
 N -40 0 -20 0 {lab=ikrum}
@@ -103,30 +97,6 @@ N 2420 -530 2420 -510 {lab=ycas}
 N 2420 -450 2420 -430 {lab=in}
 N 2360 -480 2380 -480 {lab=vcp}
 N 2420 -480 2520 -480 {lab=ycas}
-N 2820 -770 2820 -750 {lab=avdd}
-N 2820 -690 2820 -670 {lab=clamp_mirror}
-N 2760 -720 2780 -720 {lab=clamp_mirror}
-N 2820 -720 2920 -720 {lab=avdd}
-N 3140 -770 3140 -750 {lab=avdd}
-N 3140 -690 3140 -670 {lab=slow}
-N 3080 -720 3100 -720 {lab=clamp_mirror}
-N 3140 -720 3240 -720 {lab=avdd}
-N 2820 -530 2820 -510 {lab=clamp_mirror}
-N 2820 -450 2820 -430 {lab=clamp_source}
-N 2760 -480 2780 -480 {lab=out}
-N 2820 -480 2920 -480 {lab=agnd}
-N 2820 -290 2820 -270 {lab=clamp_source}
-N 2820 -210 2820 -190 {lab=clamp_tail}
-N 2760 -240 2780 -240 {lab=clamp_source}
-N 2820 -240 2920 -240 {lab=agnd}
-N 3140 -290 3140 -270 {lab=avdd}
-N 3140 -210 3140 -190 {lab=clamp_tail}
-N 3080 -240 3100 -240 {lab=vref}
-N 3140 -240 3240 -240 {lab=agnd}
-N 2820 -50 2820 -30 {lab=clamp_tail}
-N 2820 30 2820 50 {lab=agnd}
-N 2760 0 2780 0 {lab=ikrum}
-N 2820 0 2920 0 {lab=agnd}
 N 660 190 660 210 {lab=vcp}
 N 660 270 660 290 {lab=agnd}
 N 600 240 620 240 {lab=ikrum}
@@ -325,78 +295,6 @@ C {lab_pin.sym} 2420 -530 0 1 {name=l57 sig_type=std_logic lab=ycas}
 C {lab_pin.sym} 2420 -430 0 1 {name=l58 sig_type=std_logic lab=in}
 C {lab_pin.sym} 2360 -480 0 0 {name=l59 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 2520 -480 0 1 {name=l60 sig_type=std_logic lab=ycas}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -720 0 0 {name=PM
-l=2u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2820 -770 0 1 {name=l101 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 2820 -670 0 1 {name=l102 sig_type=std_logic lab=clamp_mirror}
-C {lab_pin.sym} 2760 -720 0 0 {name=l103 sig_type=std_logic lab=clamp_mirror}
-C {lab_pin.sym} 2920 -720 0 1 {name=l104 sig_type=std_logic lab=avdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3120 -720 0 0 {name=PN
-l=2u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 3140 -770 0 1 {name=l105 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 3140 -670 0 1 {name=l106 sig_type=std_logic lab=slow}
-C {lab_pin.sym} 3080 -720 0 0 {name=l107 sig_type=std_logic lab=clamp_mirror}
-C {lab_pin.sym} 3240 -720 0 1 {name=l108 sig_type=std_logic lab=avdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -480 0 0 {name=C1
-l=4u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2820 -530 0 1 {name=l109 sig_type=std_logic lab=clamp_mirror}
-C {lab_pin.sym} 2820 -430 0 1 {name=l110 sig_type=std_logic lab=clamp_source}
-C {lab_pin.sym} 2760 -480 0 0 {name=l111 sig_type=std_logic lab=out}
-C {lab_pin.sym} 2920 -480 0 1 {name=l112 sig_type=std_logic lab=agnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -240 0 0 {name=CD
-l=40u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2820 -290 0 1 {name=l113 sig_type=std_logic lab=clamp_source}
-C {lab_pin.sym} 2820 -190 0 1 {name=l114 sig_type=std_logic lab=clamp_tail}
-C {lab_pin.sym} 2760 -240 0 0 {name=l115 sig_type=std_logic lab=clamp_source}
-C {lab_pin.sym} 2920 -240 0 1 {name=l116 sig_type=std_logic lab=agnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3120 -240 0 0 {name=C2
-l=2u
-w=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 3140 -290 0 1 {name=l117 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 3140 -190 0 1 {name=l118 sig_type=std_logic lab=clamp_tail}
-C {lab_pin.sym} 3080 -240 0 0 {name=l119 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 3240 -240 0 1 {name=l120 sig_type=std_logic lab=agnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=KC
-l=20u
-w=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2820 -50 0 1 {name=l121 sig_type=std_logic lab=clamp_tail}
-C {lab_pin.sym} 2820 50 0 1 {name=l122 sig_type=std_logic lab=agnd}
-C {lab_pin.sym} 2760 0 0 0 {name=l123 sig_type=std_logic lab=ikrum}
-C {lab_pin.sym} 2920 0 0 1 {name=l124 sig_type=std_logic lab=agnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 240 0 0 {name=K3b
 l=20u
 w=1u

@@ -139,6 +139,9 @@ These commands serve.
 | `make model` | builds the model's testbench with Verilator (build/model) |
 | `make cosim` | compiles the trim logic for d_cosim with Icarus (build/cosim) |
 | `make trim-netlist` | runs the OpenROAD flow on the trim logic and writes its transistor-level netlist (build/trim) |
+| `make typical-par` | runs the model bench at tt and writes model/typical.par, which the logic bench reads, through the bench's own writer |
+| `make leakage-slew` | sweeps the leakage's rise time from 0 to 10 nA at tt, outside CI, for the datasheet's slew figure |
+| `make noise-devices` | each noise source's share of the 1 nA ENC at slow_hot, outside CI |
 | `make plots` | runs the pulse and noise plots, reads the last signoff run, and writes doc/plots (installs matplotlib with pip) |
 
 `make test` is what CI runs, through .ci/run, in about 18 minutes on 8 cores.
