@@ -390,11 +390,13 @@ ca7f7d6), unless named otherwise. Section 6 gives the input stack's budget.
      - After a long pulse the output sits 23 mV low at tt and a 1616 e hit
        1.5 us later gives no pulse.
      - high
-     - A saturation clamp in islet_krum returns one tail unit into the slow
-       node while the output is clipped. The discriminator's dn node follows
-       the output's deficit (failure 24).
+     - A saturation clamp that returns one tail unit into the slow node
+       while the output is clipped was tried, and latched the output at
+       the rail at slow_cold (failure 34), so it is left out. The
+       discriminator's dn node follows the output's deficit (failure 24).
      - Rows recovery_first, recovery_next and recovery_deficit at 5, 20 and
-       80 ke, and goals of 5 mV. The layout and the 80 ke row are pending.
+       80 ke, and goals of 5 mV. The 80 ke row and goal stand in
+       signoff/pending.
    * - R33
      - A leakage step of 0 to 10 nA within 1 us gives a false pulse.
      - low

@@ -271,8 +271,8 @@ and carries the whole tail, about 1.3 IK at the raised tail voltage, while
 XP1 returns IK/2. The slow node fell 11 mV during the pulse, and the source
 device then pulled the output down for tens of microseconds.
 
-A saturation clamp now returns one tail unit into the slow node while the
-output lies more than about 0.15 V above VREF. It is a pair (XC1 on the
+A saturation clamp was tried that returns one tail unit into the slow node
+while the output lies more than about 0.15 V above VREF. It is a pair (XC1 on the
 output, XC2 on VREF) on a tail unit XKC like XK1a, whose output side carries a
 diode XCD for its offset and a PMOS mirror (XPM, XPN) into the slow node. At
 the baseline it passes about 40 pA, which moves the baseline by 0.5 mV. On
@@ -286,7 +286,8 @@ tt), since the clamp then outweighs the tail, so one unit is kept and the
 80 ke case stays above the 5 mV goal. A mirror of 0.3 by 1 um made the
 power bench's operating point fail at slow_cold. With 0.3 by 2 um it
 converges, and the output settles within 130.7 us (power bench,
---schematic, slow_cold). The drawn core does not hold the clamp yet.
+--schematic, slow_cold). Once drawn, the clamp latched the output at
+slow_cold and was left out (failure 34).
 
 24. A short hit needs several millivolts of overdrive
 -----------------------------------------------------
