@@ -121,6 +121,36 @@ where the row asks for both.
      - 1.32 V
      - 70 C
 
+The bench supplies the bias currents below, each through a 0.5 pF pad, and
+one scale factor (bias_scale) moves all of them together, as an error of the
+periphery's reference would. The saturation rows run with it at 0.9, 1.0 and
+1.1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Current
+     - Into
+   * - ipa
+     - 0.8 uA, sunk
+     - load reference diode (1:10 to the 8 uA load)
+   * - icas
+     - 0.245 uA at 27 C, falling as 1/T
+     - cascode bias diode, 1.2 by 48 um
+   * - ikrum
+     - 10 nA
+     - Krummenacher tail diodes (IK)
+   * - idisc, idisc2
+     - 0.25 and 0.1 uA
+     - discriminator tail and gain stage
+   * - itdac
+     - 24 nA at 27 C, falling as 1/T
+     - DAC unit
+
+VREF is a replica of one input finger at the input device's current density
+less 38 mV (vref_offset), on bench ground.
+
 4. Performance
 --------------
 
@@ -447,12 +477,17 @@ runs leave out is listed here.
   its 1 ms.
 - The flow's violation count holds routing and antenna violations. Density
   and fill coverage, which only KLayout's deck checks, are left out.
-- The crossings of doc/crossings.rst were run before itdac was made to fall
-  as 1/T and before the power bench counted the logic, and have not been run
-  again since.
-- The saturation clamp of islet_krum is in its schematic but not yet in the
-  drawn core. The recovery and hysteresis figures of section 4.2 come from
-  runs with `--schematic` at the corners named, and the other corners have
-  not been run with the clamp.
+- The crossings of doc/crossings.rst were run on an earlier design (before
+  itdac fell as 1/T, before the input stack was resized) and have not been
+  run again. `make mismatch` at slow_cold and fast_hot is not built yet.
+- The drawn core had DRC in the kit's deck, LVS and C extraction. It had no
+  antenna check, no density or fill check and no mismatch of its own
+  configuration. Its mismatch is run only through the channel's rows.
+- The saturation margins use shadow copies of each device for vdss, which
+  in the mismatch run draw their own mismatch, and so move vdss by a
+  millivolt or two.
+- The saturation clamp was tried and left out (ISLET design failures,
+  failure 34), so the 80 ke recovery row is unmet. The seeded noisy hits of
+  1050 and 1616 e are not built.
 - The stretch row enc_1na (at most 90 e at 1 nA) is missed, with attempts in
   doc/attempts.
