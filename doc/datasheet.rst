@@ -154,13 +154,13 @@ less 38 mV (vref_offset), on bench ground.
 4. Performance
 --------------
 
-The figures below come from one `signoff run signoff/islet.toml`, the one
-that .ci/run made on a clean clone of commit 5149d8a.
-The core (preamplifier, Krummenacher and discriminator pair) is simulated
-as extracted from its layout, the discriminator, the DAC and the injector on
-their schematic netlists, and the trim logic on its routed netlist of kit
-cells. Rows that name the model say so. Each row gives its worst value over
-the five corners and both leakages, with the bench and corner that gave it.
+The figures below come from `signoff run signoff/islet.toml` at commit
+c3079b7. The core (preamplifier, Krummenacher and discriminator pair) is
+simulated as extracted from its layout, the discriminator, the DAC and the
+injector on their schematic netlists, and the trim logic on its routed
+netlist of kit cells. The model, logic and flow rows name them. Each row
+gives its worst value over the five corners, both leakages and the bias
+scale where the row sweeps them.
 
 4.1 Rows of the specification
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -173,79 +173,95 @@ The binding and stretch rows of the specification are listed first.
    * - Row
      - Limit
      - Worst
-     - Bench, corner, netlist
-   * - ENC, 150 fF, 10 nA, from .noise
+     - Where
+   * - ENC, 150 fF sensor with 10 nA leakage, from .noise
      - at most 200 e rms
-     - 160 e rms
-     - noise, slow_hot ileak=10n, extracted core
-   * - Charge sensitivity
+     - 169.39 e rms
+     - slow_hot ileak=10n
+   * - Charge sensitivity, 1616 e hit
      - at least 80 mV/fC
-     - 136.2 mV/fC
-     - pulse, slow_hot ileak=0, extracted core
-   * - Peaking time
+     - 126.7 mV/fC
+     - slow_hot ileak=0
+   * - Peaking time, 1616 e hit
      - at most 120 ns
-     - 51.35 ns
-     - pulse, fast_hot ileak=10n, extracted core
-   * - Dispersion after trim, 30 samples
+     - 60.814 ns
+     - fast_hot ileak=10n
+   * - Threshold dispersion after trim
      - at most 80 e rms
-     - 34.35 e rms
-     - trim, tt, extracted core, codes from islet_trim on the model
-   * - Threshold shift, AVDD down and AGND up 35 mV
+     - 23.567 e rms
+     - tt, sigma of 30 samples
+   * - Threshold shift, AVDD down 35 mV and AGND up 35 mV
      - at most 60 e
-     - 28.13 e
-     - supply, fast_hot ileak=0, extracted core
-   * - Power per channel, idle, with the trim logic
+     - 21.882 e
+     - slow_hot ileak=10n
+   * - Power per channel, idle, from a transient
      - at most 20 uW
-     - 16.42 uW
-     - power, tt, extracted core and routed logic
-   * - Model against transistors, charge sensitivity
-     - within 10 %
-     - 3.966 %
-     - model, slow_cold ileak=0, model against extracted core
-   * - 1616 e hit fires exactly once, 300 e never
-     - 1 and 0
-     - 1 and 0
-     - hits, every corner
-   * - False hits, 30 mV square ripple at 40 MHz
-     - 0
-     - 0
-     - ripple, every corner
-   * - Phase margin of the preamplifier loop
+     - 16.457 uW
+     - tt
+   * - Real-number model against transistors, charge sensitivity
+     - at most 10 %
+     - 3.5967 %
+     - slow_cold ileak=10n
+   * - 1616 e hit fires exactly once, typical corner
+     - at least 1, at most 1 pulses
+     - 1 pulses
+     - tt ileak=0
+   * - 300 e hit never fires, typical corner
+     - at most 0 pulses
+     - 0 pulses
+     - tt ileak=0
+   * - 1616 e hit fires exactly once
+     - at least 1, at most 1 pulses
+     - 1 pulses
+     - tt ileak=0
+   * - 300 e hit never fires
+     - at most 0 pulses
+     - 0 pulses
+     - tt ileak=0
+   * - False hits, 30 mV p-p square ripple at 40 MHz on AVDD
+     - at most 0 pulses
+     - 0 pulses
+     - tt ileak=0
+   * - Phase margin of the preamplifier loop, 150 fF sensor
      - at least 60 deg
-     - 84.22 deg
-     - loop, fast_cold ileak=0, extracted core
-   * - Trim search against the noisy model, 200 pixels
-     - 0 pixels more than a step off (beyond the DAC's reach, not at code 0 or 15)
-     - 0
-     - model, every corner, model
-   * - Self-checking logic bench, Icarus and Verilator
+     - 76.394 deg
+     - fast_cold ileak=10n
+   * - Trim search against the noisy model, pixels not converged
+     - at most 0 pixels
+     - 0 pixels
+     - tt
+   * - Self-checking trim bench, Icarus and Verilator
+     - at most 0 errors
      - 0 errors
-     - 0
-     - logic, model
-   * - Unknown outputs after reset, Icarus
+     - tt
+   * - Outputs unknown after reset, Icarus
+     - at most 0 bits
      - 0 bits
-     - 0
-     - logic
-   * - Setup and hold slack, slow and fast Liberty, 5 % derate
+     - tt
+   * - Worst setup slack, slow and fast Liberty, 5% derate
      - at least 0 ns
-     - 18.52 and 0.1242 ns
-     - flow, routed logic
-   * - Routing and antenna violations
-     - 0
-     - 0
-     - flow, routed logic
-   * - ENC at 1 nA (stretch)
+     - 18.519 ns
+     - tt
+   * - Worst hold slack, slow and fast Liberty, 5% derate
+     - at least 0 ns
+     - 0.1242 ns
+     - tt
+   * - Routing and DRC violations after the stock flow
+     - at most 0 count
+     - 0 count
+     - tt
+   * - ENC at 1 nA leakage
      - at most 90 e rms
-     - 127.5 e rms, missed
-     - noise, slow_hot ileak=1n, extracted core
-   * - Dispersion after trim (stretch)
+     - 136.09 e rms, missed
+     - slow_hot ileak=1n
+   * - Threshold dispersion after trim, stretch
      - at most 50 e rms
-     - 34.35 e rms
-     - trim, tt
-   * - Dispersion before trim (reported)
-     - none
-     - 142.3 e rms
-     - trim, tt
+     - 23.567 e rms
+     - tt, sigma of 30 samples
+   * - Threshold dispersion before trim, reported
+     - reported
+     - 148.74 e rms
+     - tt, sigma of 30 samples
 
 .. image:: plots/pulse_corners.png
    :width: 640
@@ -255,6 +271,9 @@ The binding and stretch rows of the specification are listed first.
 
 .. image:: plots/trim_thresholds.png
    :width: 640
+
+The three plots above were made by `make plots` on the design before the
+input stack was resized (commit e3a243a) and have not been made again.
 
 4.2 The project's own rows
 ^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -267,56 +286,195 @@ These rows and their limits are the project's, not the specification's.
    * - Row
      - Limit
      - Worst
-     - Bench, corner
-   * - Trim logic in d_cosim on the channel, against a deck search
-     - 0 codes apart
-     - 0 codes (run at 1 code; 0 codes at tt with the pixel at code 15)
-     - cosim, every corner, extracted core
-   * - Injections that the logic fires in d_cosim, against its search length
-     - 0 apart
-     - 0 at tt (new row)
-     - cosim, tt
-   * - Trimmed threshold on transistors less the model's, each of 30 samples
-     - within half a DAC step
-     - 0.443 steps (new row, run of section 5)
-     - trim, tt, extracted core against the model
-   * - Injected charge into the model against Cinj of the drawn size
-     - within 15 %
-     - 0.5435 %
-     - model, fast_hot
-   * - Injected charge for a nominal 1000 e
-     - 850 to 1150 e
-     - 908.1 to 1092 e
-     - inject, every corner
-   * - Start-up, output within 1 mV of its op
-     - at most 150 us
-     - 115.8 us
-     - power, slow_cold
-   * - Threshold shift, 0 against 10 nA
+     - Where
+   * - Threshold shift at fixed VTH, 0 against 10 nA of leakage
      - at most 60 e
-     - 40.63 e
-     - supply, slow_hot ileak=0
-   * - Least saturation margin, vds - vdss, nine devices
+     - 40.632 e
+     - slow_hot ileak=0
+   * - Krummenacher tail drain-source voltage, worst of nominal and moved rails
+     - at least 0.1 V
+     - 0.21093 V
+     - slow_cold ileak=0
+   * - VREF-gated pair device drain-source voltage, worst of nominal and moved rails
+     - at least 0.1 V
+     - 0.15738 V
+     - fast_hot ileak=10n
+   * - Krummenacher tail drain-source voltage before the rails move
+     - at least 0.2 V
+     - 0.27531 V
+     - fast_hot ileak=0
+   * - VREF-gated pair device drain-source voltage before the rails move
+     - at least 0.15 V
+     - 0.15738 V
+     - fast_hot ileak=10n
+   * - Input device XM1, vds - vdss, bias at 0.9 to 1.1
      - at least 0 V
-     - 8.9 mV
-     - loop, fast_cold ileak=0, sat_xm1
-   * - Hits of 5, 20 and 80 ke, then 1616 e 1.5 us after each pulse
-     - one pulse each
-     - one pulse each, on the schematic; on the extracted core the 80 ke case
-       gives none at tt
-     - recovery, tt, slow_cold and fast_hot, ileak=10n (schematic)
-   * - Output deficit at that 1616 e hit (goal 5 mV)
-     - none
-     - 9.9 mV after 80 ke
-     - recovery, slow_cold ileak=10n (schematic)
-   * - Hysteresis from static sweeps of VTH (reported)
-     - none
-     - 200 e at slow_cold, 222 e at tt, 249 e at fast_hot
-     - hits, tt and slow_cold ileak=10n, fast_hot ileak=0 (schematic)
-   * - Mean threshold after trim (reported)
-     - none
-     - 1060 e
-     - trim, tt
+     - 0.022461 V
+     - tt bias_scale=0.9 ileak=0
+   * - Input device XM1, vds - vdss, rails moved 35 mV, bias at 0.9 to 1.1
+     - at least 0 V
+     - 0.021193 V
+     - tt bias_scale=0.9 ileak=0
+   * - Input cascode XM2, vds - vdss, bias at 0.9 to 1.1
+     - at least 0 V
+     - 0.04142 V
+     - fast_hot bias_scale=1.1 ileak=0
+   * - Input cascode XM2, vds - vdss, rails moved 35 mV, bias at 0.9 to 1.1
+     - at least 0 V
+     - 0.0083464 V
+     - fast_hot bias_scale=1.1 ileak=0
+   * - PMOS load XM3, vds - vdss, bias at 0.9 to 1.1
+     - at least 0 V
+     - 0.29776 V
+     - slow_hot bias_scale=1.1 ileak=10n
+   * - PMOS load XM3, vds - vdss, rails moved 35 mV, bias at 0.9 to 1.1
+     - at least 0 V
+     - 0.28514 V
+     - slow_hot bias_scale=1.1 ileak=10n
+   * - VREF-gated Krummenacher device XKR, vds - vdss, bias at 0.9 to 1.1
+     - at least 0 V
+     - 0.024228 V
+     - fast_hot bias_scale=0.9 ileak=10n
+   * - VREF-gated Krummenacher device XKR, vds - vdss, rails moved 35 mV, bias at 0.9 to 1.1
+     - at least 0 V
+     - 0.024228 V
+     - fast_hot bias_scale=0.9 ileak=10n
+   * - Output-gated Krummenacher device XKO, vds - vdss, bias at 0.9 to 1.1
+     - at least 0 V
+     - 0.083789 V
+     - slow_hot bias_scale=1.1 ileak=10n
+   * - Output-gated Krummenacher device XKO, vds - vdss, rails moved 35 mV, bias at 0.9 to 1.1
+     - at least 0 V
+     - 0.044922 V
+     - slow_hot bias_scale=1.1 ileak=10n
+   * - Krummenacher tail XK1a, vds - vdss, bias at 0.9 to 1.1
+     - at least 0 V
+     - 0.13495 V
+     - slow_hot bias_scale=0.9 ileak=0
+   * - Krummenacher tail XK1a, vds - vdss, rails moved 35 mV, bias at 0.9 to 1.1
+     - at least 0 V
+     - 0.10469 V
+     - slow_hot bias_scale=0.9 ileak=0
+   * - PMOS source device XPS, vds - vdss, bias at 0.9 to 1.1
+     - at least 0 V
+     - 0.019732 V
+     - slow_cold bias_scale=0.9 ileak=10n
+   * - PMOS source device XPS, vds - vdss, rails moved 35 mV, bias at 0.9 to 1.1
+     - at least 0 V
+     - 0.017617 V
+     - slow_cold bias_scale=0.9 ileak=10n
+   * - Source device cascode XPC, vds - vdss, bias at 0.9 to 1.1
+     - at least 0 V
+     - 0.086952 V
+     - slow_hot bias_scale=1.1 ileak=0
+   * - Source device cascode XPC, vds - vdss, rails moved 35 mV, bias at 0.9 to 1.1
+     - at least 0 V
+     - 0.033856 V
+     - slow_hot bias_scale=1.1 ileak=0
+   * - Discriminator tail XDT, vds - vdss, bias at 0.9 to 1.1
+     - at least 0 V
+     - 0.10317 V
+     - slow_hot bias_scale=1.1 ileak=0
+   * - Discriminator tail XDT, vds - vdss, rails moved 35 mV, bias at 0.9 to 1.1
+     - at least 0 V
+     - 0.071476 V
+     - slow_hot bias_scale=1.1 ileak=0
+   * - Least saturation margin of the nine, nominal rails and bias
+     - at least 0 V
+     - 0.025629 V
+     - slow_cold ileak=10n
+   * - Least saturation margin of the nine, rails moved, every mismatch sample
+     - at least 0 V
+     - 0.015827 V
+     - tt sample 5
+   * - Output within 1 mV of its operating point after the supply ramp, at most half the power bench's run
+     - at most 150 us
+     - 110.22 us
+     - slow_cold
+   * - 5 ke hit fires exactly once
+     - at least 1, at most 1 pulses
+     - 1 pulses
+     - tt ileak=0
+   * - 20 ke hit fires exactly once
+     - at least 1, at most 1 pulses
+     - 1 pulses
+     - tt ileak=0
+   * - 80 ke hit fires exactly once
+     - at least 1, at most 1 pulses
+     - 1 pulses
+     - tt ileak=0
+   * - 1616 e hit 1.5 us after the pulse of a 5 ke hit fires exactly once
+     - at least 1, at most 1 pulses
+     - 1 pulses
+     - tt ileak=0
+   * - 1616 e hit 1.5 us after the pulse of a 20 ke hit fires exactly once
+     - at least 1, at most 1 pulses
+     - 1 pulses
+     - tt ileak=0
+   * - 1616 e hit 1.5 us after the pulse of a 80 ke hit fires exactly once
+     - at least 1, at most 1 pulses
+     - 0 pulses, missed
+     - tt ileak=0
+   * - Output below its baseline as that 1616 e hit arrives after a 5 ke hit
+     - reported
+     - 0.59016 mV
+     - tt ileak=0
+   * - Output below its baseline as that 1616 e hit arrives after a 20 ke hit
+     - reported
+     - 2.9675 mV
+     - tt ileak=0
+   * - Output below its baseline as that 1616 e hit arrives after a 80 ke hit
+     - reported
+     - 14.671 mV
+     - tt ileak=0
+   * - Hysteresis from static sweeps of VTH, no hit, in electrons of the 1000 e threshold
+     - reported
+     - 266.57 e
+     - tt ileak=0
+   * - Most pulses of 20 noisy 1050 e hits under ripple, each with its own noise
+     - at most 1 pulses
+     - no value, pending
+     - -
+   * - Most pulses of 20 noisy 1616 e hits under ripple, each with its own noise
+     - at most 1 pulses
+     - no value, pending
+     - -
+   * - Fewest pulses of 20 noisy 1616 e hits under ripple, each with its own noise
+     - at least 1 pulses
+     - no value, pending
+     - -
+   * - 1616 e hit under ripple with input noise sized from .noise fires exactly once
+     - at least 1, at most 1 pulses
+     - 1 pulses
+     - tt ileak=0
+   * - Mean threshold after trim, reported
+     - reported
+     - 1057.2 e
+     - tt, mean of 30 samples
+   * - Injected charge for a nominal 1000 e: Cinj at its corner (10 %) and switch charge (5 %)
+     - at least 850, at most 1150 e
+     - 1092.2 e
+     - slow_hot
+   * - Spread of the injected charge for a nominal 1000 e over mismatch, reported
+     - reported
+     - 7.4641 e rms
+     - tt, sigma of 30 samples
+   * - Injected charge taken into the model against Cinj (vcal_hi - vcal_lo) of the drawn Cinj at the corner
+     - at most 15 %
+     - 0.54346 %
+     - fast_hot
+   * - Trim logic in d_cosim on the transistor channel against a deck search on the same circuit, worst of a mid-range pixel and one at code 15
+     - at most 0 codes
+     - no value, pending
+     - -
+   * - Injections that the logic fires in d_cosim against the number its search must fire, worst of the two pixels
+     - at most 0 injections
+     - no value, pending
+     - -
+   * - Trimmed threshold on transistors less the model's prediction for the sample, every sample within half a DAC step
+     - at most 0.5 steps
+     - 0.44778 steps
+     - tt sample 20
 
 4.3 Leakage slew
 ^^^^^^^^^^^^^^^^

@@ -27,84 +27,107 @@ Every device is sg13_lv MOS or a kit passive.
 
 ## 1. Results
 
-The figures below come from the `signoff run signoff/islet.toml`
-(configuration islet, kind models) that .ci/run made on a clean clone of
-commit 5149d8a, the first commit with the trim logic to pass CI. It simulated the core
-(preamplifier, Krummenacher and discriminator pair) as extracted from its
-Magic layout, the discriminator, DAC and injector on their schematic
-netlists with estimated wire loads, and the trim logic on its routed netlist
-of kit cells. signoff's status words read "on the schematic" for every row
-of this configuration, although its notes name only the other cells as
-simulated from their SPICE netlists. The model, logic and flow rows are
-named as such. Each row gives its worst value over the five corners (tt,
-slow_cold, slow_hot, fast_cold, fast_hot) and over 0 and 10 nA of leakage
-where the row asks for both, with the bench and corner that gave it. The
-datasheet, doc/datasheet.rst, carries the same table.
+The figures below come from `signoff run signoff/islet.toml` (configuration
+islet, kind models) at commit c3079b7, whose last line was SIGNOFF FAIL only
+because the cosim rows gave no value at the two fast corners, which now
+stand in signoff/pending. It simulated the core (preamplifier, Krummenacher
+and discriminator pair) as extracted from its Magic layout, the
+discriminator, DAC and injector on their schematic netlists with estimated
+wire loads, and the trim logic on its routed netlist of kit cells. signoff's
+status words read "on the schematic" for every row of this configuration,
+although its notes name only the other cells as simulated from their SPICE
+netlists. Each row gives its worst value over the five corners (tt,
+slow_cold, slow_hot, fast_cold, fast_hot), both leakages where the row asks
+for both, and the bias scale where the row sweeps it, with the place that
+gave it. The datasheet, doc/datasheet.rst, carries the same figures.
 
-| Row | Limit | Worst | Bench, corner |
+| Row | Limit | Worst | Where |
 |---|---|---|---|
-| ENC, 10 nA, from .noise | at most 200 e rms | 160 e rms | noise, slow_hot ileak=10n |
-| ENC, 1 nA (stretch) | at most 90 e rms | 127.5 e rms, missed | noise, slow_hot ileak=1n |
-| Charge sensitivity | at least 80 mV/fC | 136.2 mV/fC | pulse, slow_hot ileak=0 |
-| Peaking time | at most 120 ns | 51.35 ns | pulse, fast_hot ileak=10n |
-| Threshold shift, rails moved 35 mV | at most 60 e | 28.13 e | supply, fast_hot ileak=0 |
-| Power per channel, with the idle trim logic | at most 20 uW | 16.42 uW | power, tt |
-| Dispersion after trim, 30 samples | at most 80 e rms | 34.35 e rms | trim, tt, codes from islet_trim on the model |
-| Dispersion after trim (stretch) | at most 50 e rms | 34.35 e rms | trim, tt |
-| Dispersion before trim | reported | 142.3 e rms | trim, tt |
-| Model against transistors, charge sensitivity | at most 10 % | 3.966 % | model, slow_cold ileak=0 |
-| Trim search on the noisy model, 200 pixels | 0 pixels | 0 | model, every corner |
-| Logic bench, Icarus and Verilator | 0 errors | 0 | logic |
-| Unknown outputs after reset | 0 bits | 0 | logic |
-| Setup slack, 5 % derate | at least 0 ns | 18.52 ns | flow, slow and fast Liberty |
-| Hold slack, 5 % derate | at least 0 ns | 0.1242 ns | flow, slow and fast Liberty |
-| Routing and antenna violations | 0 | 0 | flow |
-| 1616 e hit fires exactly once | 1 | 1 | hits, every corner |
-| 300 e hit never fires | 0 | 0 | hits, every corner |
-| False hits under 30 mV ripple at 40 MHz | 0 | 0 | ripple, every corner |
-| Phase margin of the preamplifier loop | at least 60 deg | 84.22 deg | loop, fast_cold ileak=0 |
+| ENC, 150 fF sensor with 10 nA leakage, from .noise | at most 200 e rms | 169.39 e rms | slow_hot ileak=10n |
+| Charge sensitivity, 1616 e hit | at least 80 mV/fC | 126.7 mV/fC | slow_hot ileak=0 |
+| Peaking time, 1616 e hit | at most 120 ns | 60.814 ns | fast_hot ileak=10n |
+| Threshold dispersion after trim | at most 80 e rms | 23.567 e rms | tt, sigma of 30 samples |
+| Threshold shift, AVDD down 35 mV and AGND up 35 mV | at most 60 e | 21.882 e | slow_hot ileak=10n |
+| Power per channel, idle, from a transient | at most 20 uW | 16.457 uW | tt |
+| Real-number model against transistors, charge sensitivity | at most 10 % | 3.5967 % | slow_cold ileak=10n |
+| 1616 e hit fires exactly once, typical corner | at least 1, at most 1 pulses | 1 pulses | tt ileak=0 |
+| 300 e hit never fires, typical corner | at most 0 pulses | 0 pulses | tt ileak=0 |
+| 1616 e hit fires exactly once | at least 1, at most 1 pulses | 1 pulses | tt ileak=0 |
+| 300 e hit never fires | at most 0 pulses | 0 pulses | tt ileak=0 |
+| False hits, 30 mV p-p square ripple at 40 MHz on AVDD | at most 0 pulses | 0 pulses | tt ileak=0 |
+| Phase margin of the preamplifier loop, 150 fF sensor | at least 60 deg | 76.394 deg | fast_cold ileak=10n |
+| Trim search against the noisy model, pixels not converged | at most 0 pixels | 0 pixels | tt |
+| Self-checking trim bench, Icarus and Verilator | at most 0 errors | 0 errors | tt |
+| Outputs unknown after reset, Icarus | at most 0 bits | 0 bits | tt |
+| Worst setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 18.519 ns | tt |
+| Worst hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.1242 ns | tt |
+| Routing and DRC violations after the stock flow | at most 0 count | 0 count | tt |
+| ENC at 1 nA leakage | at most 90 e rms | 136.09 e rms, missed | slow_hot ileak=1n |
+| Threshold dispersion after trim, stretch | at most 50 e rms | 23.567 e rms | tt, sigma of 30 samples |
+| Threshold dispersion before trim, reported | reported | 148.74 e rms | tt, sigma of 30 samples |
 
 The project adds rows and goals of its own, with limits that are not the
-specification's. The first three are goals on the worst figure of their row,
-and the saturation margins are vds - vdss with vdss from the kit's model, at
-nominal rails.
+specification's. Saturation margins are vds - vdss with vdss from the kit's
+model, with every bench bias current at 0.9, 1.0 and 1.1 of nominal, and the
+_moved rows with AVDD down and AGND up by 35 mV. The input stack's budget,
+and why the 30 mV goal on the nominal margins is missed by 4.4 mV, is in
+doc/design_review.rst, section 6.
 
-| Own row | Limit | Worst | Bench, corner |
+| Own row | Limit | Worst | Where |
 |---|---|---|---|
-| Threshold shift, 0 against 10 nA | at most 60 e | 40.63 e | supply, slow_hot ileak=0 |
-| Krummenacher tail Vds | at least 0.1 V | 0.193 V | loop, slow_cold |
-| VREF-gated device Vds | at least 0.1 V | 0.161 V | loop, fast_hot |
-| Tail Vds before the rails move | at least 0.20 V | 0.251 V | loop, fast_hot |
-| VREF-gated Vds before the rails move | at least 0.15 V | 0.161 V | loop, fast_hot |
-| Input device XM1 saturation margin | at least 0 V | 8.9 mV | loop, fast_cold |
-| Cascode XM2 saturation margin | at least 0 V | 13.3 mV | loop, fast_hot |
-| PMOS load XM3 saturation margin | at least 0 V | 325 mV | loop, slow_hot |
-| XKR saturation margin | at least 0 V | 30.2 mV | loop, fast_hot |
-| XKO saturation margin | at least 0 V | 116 mV | loop, slow_hot |
-| Tail XK1a saturation margin | at least 0 V | 117 mV | loop, slow_hot |
-| Source device XPS saturation margin | at least 0 V | 42.5 mV | loop, fast_cold |
-| Its cascode XPC saturation margin | at least 0 V | 79.4 mV | loop, slow_hot |
-| Discriminator tail XDT saturation margin | at least 0 V | 81.3 mV | loop, fast_hot |
-| Start-up, output within 1 mV | at most 150 us | 115.8 us | power, slow_cold |
-| Trim logic in d_cosim against a deck search | at most 1 code | 0 codes | cosim, every corner |
-| Injected charge into the model against the drawn Cinj | at most 15 % | 0.5435 % | model, fast_hot |
-| 20 ke hit fires exactly once | 1 | 1 | recovery, every corner |
-| 1616 e hit 2 us after a 20 ke hit fires | 1 | 1 | recovery, every corner |
-| Noisy 1616 e hit under ripple | exactly 1 | 1 | ripple, every corner |
-| Injected charge for 1000 e | 850 to 1150 e | 908 to 1092 e | inject, fast_cold and slow_hot |
-| Raw spread (goal) | at most 180 e rms | 142.3 e rms | trim, tt |
-| Mean threshold after trim | reported | 1060 e | trim, tt |
-| Spread of the injected charge | reported | 7.5 e rms | inject, tt |
-
-With the rails moved by 35 mV the cascode XM2 sits 19.7 mV inside triode at
-fast_hot. The loop bench prints that case as sat_xm2_worst_v, and the
-threshold shift row judges its effect.
+| Threshold shift at fixed VTH, 0 against 10 nA of leakage | at most 60 e | 40.632 e | slow_hot ileak=0 |
+| Krummenacher tail drain-source voltage, worst of nominal and moved rails | at least 0.1 V | 0.21093 V | slow_cold ileak=0 |
+| VREF-gated pair device drain-source voltage, worst of nominal and moved rails | at least 0.1 V | 0.15738 V | fast_hot ileak=10n |
+| Krummenacher tail drain-source voltage before the rails move | at least 0.2 V | 0.27531 V | fast_hot ileak=0 |
+| VREF-gated pair device drain-source voltage before the rails move | at least 0.15 V | 0.15738 V | fast_hot ileak=10n |
+| Input device XM1, vds - vdss, bias at 0.9 to 1.1 | at least 0 V | 0.022461 V | tt bias_scale=0.9 ileak=0 |
+| Input device XM1, vds - vdss, rails moved 35 mV, bias at 0.9 to 1.1 | at least 0 V | 0.021193 V | tt bias_scale=0.9 ileak=0 |
+| Input cascode XM2, vds - vdss, bias at 0.9 to 1.1 | at least 0 V | 0.04142 V | fast_hot bias_scale=1.1 ileak=0 |
+| Input cascode XM2, vds - vdss, rails moved 35 mV, bias at 0.9 to 1.1 | at least 0 V | 0.0083464 V | fast_hot bias_scale=1.1 ileak=0 |
+| PMOS load XM3, vds - vdss, bias at 0.9 to 1.1 | at least 0 V | 0.29776 V | slow_hot bias_scale=1.1 ileak=10n |
+| PMOS load XM3, vds - vdss, rails moved 35 mV, bias at 0.9 to 1.1 | at least 0 V | 0.28514 V | slow_hot bias_scale=1.1 ileak=10n |
+| VREF-gated Krummenacher device XKR, vds - vdss, bias at 0.9 to 1.1 | at least 0 V | 0.024228 V | fast_hot bias_scale=0.9 ileak=10n |
+| VREF-gated Krummenacher device XKR, vds - vdss, rails moved 35 mV, bias at 0.9 to 1.1 | at least 0 V | 0.024228 V | fast_hot bias_scale=0.9 ileak=10n |
+| Output-gated Krummenacher device XKO, vds - vdss, bias at 0.9 to 1.1 | at least 0 V | 0.083789 V | slow_hot bias_scale=1.1 ileak=10n |
+| Output-gated Krummenacher device XKO, vds - vdss, rails moved 35 mV, bias at 0.9 to 1.1 | at least 0 V | 0.044922 V | slow_hot bias_scale=1.1 ileak=10n |
+| Krummenacher tail XK1a, vds - vdss, bias at 0.9 to 1.1 | at least 0 V | 0.13495 V | slow_hot bias_scale=0.9 ileak=0 |
+| Krummenacher tail XK1a, vds - vdss, rails moved 35 mV, bias at 0.9 to 1.1 | at least 0 V | 0.10469 V | slow_hot bias_scale=0.9 ileak=0 |
+| PMOS source device XPS, vds - vdss, bias at 0.9 to 1.1 | at least 0 V | 0.019732 V | slow_cold bias_scale=0.9 ileak=10n |
+| PMOS source device XPS, vds - vdss, rails moved 35 mV, bias at 0.9 to 1.1 | at least 0 V | 0.017617 V | slow_cold bias_scale=0.9 ileak=10n |
+| Source device cascode XPC, vds - vdss, bias at 0.9 to 1.1 | at least 0 V | 0.086952 V | slow_hot bias_scale=1.1 ileak=0 |
+| Source device cascode XPC, vds - vdss, rails moved 35 mV, bias at 0.9 to 1.1 | at least 0 V | 0.033856 V | slow_hot bias_scale=1.1 ileak=0 |
+| Discriminator tail XDT, vds - vdss, bias at 0.9 to 1.1 | at least 0 V | 0.10317 V | slow_hot bias_scale=1.1 ileak=0 |
+| Discriminator tail XDT, vds - vdss, rails moved 35 mV, bias at 0.9 to 1.1 | at least 0 V | 0.071476 V | slow_hot bias_scale=1.1 ileak=0 |
+| Least saturation margin of the nine, nominal rails and bias | at least 0 V | 0.025629 V | slow_cold ileak=10n |
+| Least saturation margin of the nine, rails moved, every mismatch sample | at least 0 V | 0.015827 V | tt sample 5 |
+| Output within 1 mV of its operating point after the supply ramp, at most half the power bench's run | at most 150 us | 110.22 us | slow_cold |
+| 5 ke hit fires exactly once | at least 1, at most 1 pulses | 1 pulses | tt ileak=0 |
+| 20 ke hit fires exactly once | at least 1, at most 1 pulses | 1 pulses | tt ileak=0 |
+| 80 ke hit fires exactly once | at least 1, at most 1 pulses | 1 pulses | tt ileak=0 |
+| 1616 e hit 1.5 us after the pulse of a 5 ke hit fires exactly once | at least 1, at most 1 pulses | 1 pulses | tt ileak=0 |
+| 1616 e hit 1.5 us after the pulse of a 20 ke hit fires exactly once | at least 1, at most 1 pulses | 1 pulses | tt ileak=0 |
+| 1616 e hit 1.5 us after the pulse of a 80 ke hit fires exactly once | at least 1, at most 1 pulses | 0 pulses, missed | tt ileak=0 |
+| Output below its baseline as that 1616 e hit arrives after a 5 ke hit | reported | 0.59016 mV | tt ileak=0 |
+| Output below its baseline as that 1616 e hit arrives after a 20 ke hit | reported | 2.9675 mV | tt ileak=0 |
+| Output below its baseline as that 1616 e hit arrives after a 80 ke hit | reported | 14.671 mV | tt ileak=0 |
+| Hysteresis from static sweeps of VTH, no hit, in electrons of the 1000 e threshold | reported | 266.57 e | tt ileak=0 |
+| Most pulses of 20 noisy 1050 e hits under ripple, each with its own noise | at most 1 pulses | no value, pending | |
+| Most pulses of 20 noisy 1616 e hits under ripple, each with its own noise | at most 1 pulses | no value, pending | |
+| Fewest pulses of 20 noisy 1616 e hits under ripple, each with its own noise | at least 1 pulses | no value, pending | |
+| 1616 e hit under ripple with input noise sized from .noise fires exactly once | at least 1, at most 1 pulses | 1 pulses | tt ileak=0 |
+| Mean threshold after trim, reported | reported | 1057.2 e | tt, mean of 30 samples |
+| Injected charge for a nominal 1000 e: Cinj at its corner (10 %) and switch charge (5 %) | at least 850, at most 1150 e | 1092.2 e | slow_hot |
+| Spread of the injected charge for a nominal 1000 e over mismatch, reported | reported | 7.4641 e rms | tt, sigma of 30 samples |
+| Injected charge taken into the model against Cinj (vcal_hi - vcal_lo) of the drawn Cinj at the corner | at most 15 % | 0.54346 % | fast_hot |
+| Trim logic in d_cosim on the transistor channel against a deck search on the same circuit, worst of a mid-range pixel and one at code 15 | at most 0 codes | no value, pending | |
+| Injections that the logic fires in d_cosim against the number its search must fire, worst of the two pixels | at most 0 injections | no value, pending | |
+| Trimmed threshold on transistors less the model's prediction for the sample, every sample within half a DAC step | at most 0.5 steps | 0.44778 steps | tt sample 20 |
 
 The drawn core has a configuration of its own, signoff/islet_core.toml (kind
-analog), which the same run ended with SIGNOFF PASS: no DRC error in
-the kit's deck, an LVS match of 28 devices and 13 ports, C extraction, and a
+analog), which the same commit ended with SIGNOFF PASS: no DRC error in the
+kit's deck, an LVS match of 30 devices and 13 ports, C extraction, and a
 charge sensitivity of the core alone of at least 80 mV/fC at tt, slow_cold
-and fast_hot (bench core). The core measures 91.3 by 61.8 um, and
+and fast_hot (bench core). The core measures 90.3 by 61.8 um, and
 doc/islet_core_layout.png shows it. Four planted faults are caught: a
 swapped connection in the Krummenacher pair's array by LVS, the load-gate
 capacitor returned to AGND by the ripple row, Cinj drawn at half its size by
@@ -115,15 +138,15 @@ The trim logic islet_trim (rtl/islet_trim.sv) searches each pixel's code
 with repeated injections, and the real-number model islet_model
 (model/islet_model.sv) stands in for the channel in that search. The model
 takes its parameters at each corner from block runs of the transistors
-(bench model), and its gain is compared with the channel's. The trim bench
-applies on transistors the code that the logic finds against each mismatch
-sample's noisy model, the cosim bench runs the logic in ngspice's d_cosim on
-the transistor channel at every corner, and the flow bench takes the logic
-through the stock OpenROAD flow. doc/datasheet.rst holds the datasheet. The
-runs at the crossings of the supply, temperature and passive ranges are in
-doc/crossings.rst, design failures in doc/failures.rst, the attempts at the
-1 nA ENC row in doc/attempts/, and the review findings with the tests that
-cover them in doc/design_review.rst.
+(bench model), including its two DAC steps from pulse thresholds, and its
+gain is compared with the channel's. The trim bench applies on transistors
+the code that the logic finds against each mismatch sample's noisy model,
+the cosim bench runs the logic in ngspice's d_cosim on the transistor
+channel, and the flow bench takes the logic through the stock OpenROAD flow.
+Design failures are in doc/failures.rst, the attempts at the 1 nA ENC row
+and its noise breakdown by device in doc/attempts/, and the review findings
+with the tests that cover them in doc/design_review.rst. doc/crossings.rst
+holds runs of an earlier design and has not been run again.
 
 ## 2. Using it
 
