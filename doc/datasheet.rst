@@ -417,20 +417,20 @@ These rows and their limits are the project's, not the specification's.
      - tt ileak=0
    * - Output below its baseline as that 1616 e hit arrives after a 5 ke hit
      - reported
-     - 0.59016 mV
-     - tt ileak=0
+     - 0.590 to 1.08 mV
+     - range over every corner and both leakages
    * - Output below its baseline as that 1616 e hit arrives after a 20 ke hit
      - reported
-     - 2.9675 mV
-     - tt ileak=0
+     - 2.84 to 4.95 mV
+     - range over every corner and both leakages
    * - Output below its baseline as that 1616 e hit arrives after a 80 ke hit
      - reported
-     - 14.671 mV
-     - tt ileak=0
+     - 12.3 to 23.5 mV
+     - range over every corner and both leakages
    * - Hysteresis from static sweeps of VTH, no hit, in electrons of the 1000 e threshold
      - reported
-     - 266.57 e
-     - tt ileak=0
+     - 231 to 311 e
+     - range over every corner and both leakages
    * - Most pulses of 20 noisy 1050 e hits under ripple, each with its own noise
      - at most 1 pulses
      - no value, pending

@@ -540,7 +540,10 @@ follow AGND. A 30 mV nominal margin on XM1, XM2 and XKR together with XM2 at
 30 = 102 mV, and the column's ladder drop of about 6 mV takes 6 mV more from
 XM2. The sum of 107 mV leaves no room for all three at 30 mV, so XKR is left
 at 27.5 mV and XM1 at 28.7 mV at tt (its least corner), and the goal on
-sat_nominal (30 mV) is missed by 2.5 mV. A wider margin needs a higher
+sat_nominal (30 mV) is missed by 2.5 mV on the schematic. On the extracted
+core (signoff run of configuration islet at commit c3079b7) the least nominal
+margin is 25.6 mV, the source device XPS at slow_cold with 10 nA, and XKR
+keeps 27.1 mV at fast_hot. A wider margin needs a higher
 VgsKR, which on this kit costs the loop's phase margin (failure 27), or a
 still narrower input device, which costs the source cascode XPC its margin
 at slow_hot (failure 30). The second budget, AVDD - in - vdssPS - vdssPC, is

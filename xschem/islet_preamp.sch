@@ -15,14 +15,14 @@ with CP, reference pole near 100 kHz} 280 -570 0 0 0.2 0.2 {}
 T {0.2 pF load gate decoupling to avdd
 never to agnd, so ripple leaves
 the load current alone} 280 -250 0 0 0.2 0.2 {}
-T {cascode bias diode, 0.1 uA
-strong inversion puts x at 0.13 V (ss cold)
-to 0.2 V (ff hot), just over M1 vdss} -40 -10 0 0 0.2 0.2 {}
+T {cascode bias diode, 0.245 uA falling as 1/T
+strong inversion holds x 29 to 37 mV
+over M1 vdss at every corner} -40 -10 0 0 0.2 0.2 {}
 T {load, 10 fingers of M4 for 1:10
 L = 3 um halves its gm and noise} 680 -570 0 0 0.2 0.2 {}
 T {cascode, long L for output resistance
-24 um wide for a low vdss at ff hot} 680 -290 0 0 0.2 0.2 {}
-T {input device, 8 uA, 1.2 um fingers
+48 um wide for a low vdss at ff hot} 680 -290 0 0 0.2 0.2 {}
+T {input device, 8 uA, 0.9 um fingers
 minimum L and narrow fingers lift the
 input node for the Krummenacher stack} 680 -10 0 0 0.2 0.2 {}
 T {Cf 5 fF for 200 mV/fC
