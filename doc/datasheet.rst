@@ -56,7 +56,7 @@ devices tied to the local rails.
      - discriminator output, about 10 fF of pixel logic
    * - vref
      - analog in
-     - replica Vgs less 45 mV
+     - replica Vgs less 38 mV
      - baseline reference, bench ground
    * - vth
      - analog in
@@ -76,8 +76,8 @@ devices tied to the local rails.
      - trim code, a higher code raises the threshold
    * - ipa, icas, ikrum, idisc, idisc2, itdac
      - bias current
-     - 0.8 uA, 0.1 uA, 10 nA, 0.25 uA, 0.1 uA, 24 nA
-     - itdac at 27 C, falling as 1/T
+     - 0.8 uA, 0.245 uA, 10 nA, 0.25 uA, 0.1 uA, 24 nA
+     - icas and itdac at 27 C, falling as 1/T
    * - avdd, agnd
      - supply
      - 1.08 to 1.32 V
@@ -390,7 +390,7 @@ These rows and their limits are the project's, not the specification's.
    * - Output within 1 mV of its operating point after the supply ramp, at most half the power bench's run
      - at most 150 us
      - 110.22 us
-     - slow_cold
+     - slow_cold ileak=10n, 1 us ramp
    * - 5 ke hit fires exactly once
      - at least 1, at most 1 pulses
      - 1 pulses
@@ -484,7 +484,9 @@ catches it and fires the pixel once. The table below gives the false hits
 while the leakage rises linearly from 0 to 10 nA, from `make leakage-slew`
 (bench leakage_slew, configuration islet, tt, commit 5122049, extracted core
 without the saturation clamp). A run on the schematic with the clamp gave
-the same counts. The fastest ramp without a false hit is 200 us (50 pA/us).
+the same counts. The table was run on the design before the bias change of
+commit 4a3e58c and the redrawn core, and has not been run since. The fastest
+ramp without a false hit is 200 us (50 pA/us).
 
 .. list-table::
    :header-rows: 1
@@ -633,6 +635,8 @@ runs leave out is listed here.
   the DAC's reach must end at code 0 or 15.
 - The power row counts the logic between searches. A search draws more for
   its 1 ms.
+- With no sensor leakage, after a 1 us supply ramp, the output settles
+  later than the start-up row's 150 us at slow_cold.
 - The flow's violation count holds routing and antenna violations. Density
   and fill coverage, which only KLayout's deck checks, are left out.
 - The crossings of doc/crossings.rst were run on an earlier design (before

@@ -100,7 +100,7 @@ doc/design_review.rst, section 6.
 | Discriminator tail XDT, vds - vdss, rails moved 35 mV, bias at 0.9 to 1.1 | at least 0 V | 0.071476 V | slow_hot bias_scale=1.1 ileak=0 |
 | Least saturation margin of the nine, nominal rails and bias | at least 0 V | 0.025629 V | slow_cold ileak=10n |
 | Least saturation margin of the nine, rails moved, every mismatch sample | at least 0 V | 0.015827 V | tt sample 5 |
-| Output within 1 mV of its operating point after the supply ramp, at most half the power bench's run | at most 150 us | 110.22 us | slow_cold |
+| Output within 1 mV of its operating point after the supply ramp, at most half the power bench's run | at most 150 us | 110.22 us | slow_cold ileak=10n, 1 us ramp |
 | 5 ke hit fires exactly once | at least 1, at most 1 pulses | 1 pulses | tt ileak=0 |
 | 20 ke hit fires exactly once | at least 1, at most 1 pulses | 1 pulses | tt ileak=0 |
 | 80 ke hit fires exactly once | at least 1, at most 1 pulses | 1 pulses | tt ileak=0 |
