@@ -635,6 +635,11 @@ runs leave out is listed here.
   the DAC's reach must end at code 0 or 15.
 - The power row counts the logic between searches. A search draws more for
   its 1 ms.
+- The power bench drives its own bias currents, not the bench bias of
+  section 3. Its icas is a fixed 0.1 uA and its bias sum holds a fixed
+  itdac, so the power and start-up rows are measured at a cascode current
+  that the product never has. Its own 10 nA of sensor leakage also
+  replaces any leakage that `signoff sim --at` sets.
 - With no sensor leakage, after a 1 us supply ramp, the output settles
   later than the start-up row's 150 us at slow_cold.
 - The flow's violation count holds routing and antenna violations. Density

@@ -496,6 +496,12 @@ ca7f7d6), unless named otherwise. Section 6 gives the input stack's budget.
        so the input device was narrowed to 1.8 um and the cascode widened to
        48 um, and VREF moved 7 mV up (vref_offset -38 mV).
      - Section 6, and the rows of R28 and R29.
+   * - R52
+     - The power bench keeps its own bias currents, with icas at 0.1 uA, and
+       the pin table gave the values from before the bias change.
+     - high
+     - Pin table corrected. The bench's own copy is still open.
+     - Datasheet sections 2 and 7, no test yet.
 
 6. Input stack budget
 ---------------------

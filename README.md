@@ -167,7 +167,9 @@ These commands serve.
 | `make noise-devices` | each noise source's share of the 1 nA ENC at slow_hot, outside CI |
 | `make plots` | runs the pulse and noise plots, reads the last signoff run, and writes doc/plots (installs matplotlib with pip) |
 
-`make test` is what CI runs, through .ci/run, in about 31 minutes on 8 cores (clean clone of commit a4d18a9).
+`make test` is what CI runs, through .ci/run. On a clean clone of commit
+dfabf17 it took 37 minutes on 8 cores and 234 CPU-minutes, over the budget
+of 25 minutes and 150 CPU-minutes that a two-core machine needs.
 It needs ngspice, xschem, Magic, netgen, Icarus Verilog, Verilator, the
 OpenROAD flow scripts under FLOW_HOME (with OpenROAD and Yosys), the IHP
 SG13G2 kit under PDK_ROOT and
